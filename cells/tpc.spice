@@ -1,0 +1,3 @@
+.subckt tpc VDD VSS VREG IB VCOMP
+* placeholder, replaced by the block's design
+.ends tpc
