@@ -1,4 +1,3 @@
-"""Running ngspice on the IHP SG13G2 kit outside sign-off (sizing tables and plots)."""
 
 import os
 import subprocess

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Builds gm/ID sizing tables of the kit's MOS devices from ngspice DC sweeps.
-
-Writes build/tables/DEVICE_L.csv (one file a device and length) with, against VGS:
-ID/W, gm/ID, intrinsic gain gm/gds, transit frequency, threshold and gate capacitance per width.
-"""
-
 import argparse
 import csv
 import sys
@@ -55,7 +49,7 @@ wrdata table.txt v(g) {probe}[ids] {probe}[gm] {probe}[gds] {probe}[cgg] {probe}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="gm/ID sizing tables of the kit's MOS devices, from ngspice DC sweeps")
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args()

@@ -1,0 +1,265 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CORE_VOLTS = 1.2
+SETTLED_PERIODS = 16
+EXPECTED_COUNT = 64
+MIN_HIGH_SHARE = 0.45
+RAIL_MARGIN = 0.3
+
+
+class MeasureError(Exception):
+    """The input cannot give a trustworthy figure."""
+
+
+# RAW FILE
+def read_raw(path, names):
+    """The named traces of a transient raw file, checked for length, order and finite values."""
+    from spicelib import RawRead
+    from spicelib.raw.raw_classes import SpiceReadException
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        present = {name.lower(): name for name in raw.get_trace_names()}
+        if "time" not in present:
+            raise SpiceReadException(f"no time axis among the traces {sorted(present)[:8]}")
+        missing = [name for name in names if name.lower() not in present]
+        if missing:
+            raise MeasureError(f"{path}: no trace {', '.join(missing)} (has {', '.join(sorted(present))})")
+        traces = {name: np.real(np.asarray(raw.get_trace(present[name.lower()]).get_wave())).astype(float)
+                  for name in ["time", *names]}
+    except (SpiceReadException, ValueError, IndexError, UnicodeDecodeError, EOFError, KeyError) as error:
+        raise MeasureError(f"{path}: unreadable raw file ({error})") from None
+    traces["time"] = np.abs(traces["time"])
+    time = traces["time"]
+    if len(time) < 3:
+        raise MeasureError(f"{path}: only {len(time)} time points")
+    if not all(np.all(np.isfinite(wave)) for wave in traces.values()):
+        raise MeasureError(f"{path}: a trace holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards, so the file is damaged")
+    return traces
+
+
+# WAVEFORM PRIMITIVES
+def crossings(time, wave, level, rising):
+    """Interpolated times at which wave crosses level in one direction."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = wave[index], wave[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+def runts(time, wave, low, high):
+    """Edges that leave one rail's band and return to it without reaching the other."""
+    count, state, leaving = 0, None, False
+    for value in wave:
+        if value <= low:
+            if state == "low" and leaving:
+                count += 1
+            state, leaving = "low", False
+        elif value >= high:
+            if state == "high" and leaving:
+                count += 1
+            state, leaving = "high", False
+        elif state is not None:
+            leaving = True
+    return count
+
+
+def worst(values, reference):
+    """The value furthest from reference, with its key, whatever the order of values."""
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    key = max(values, key=lambda name: (abs(values[name] - reference), name))
+    return key, values[key]
+
+
+# CLOCK FIGURES
+def clock_figures(traces, rails=()):
+    time, clk, ready = traces["time"], traces["v(clk)"], traces["v(ready)"]
+    pd, clk_osc, por_n = traces["v(pd)"], traces["v(xdut.clk_osc)"], traces["v(xdut.por_n)"]
+    supply_current = -traces["i(vdd)"]
+    half = CORE_VOLTS / 2
+    pd_half = 0.5 * float(np.max(pd))
+    if pd_half < 1.0:
+        raise MeasureError("PD never reaches a VDD level")
+
+    pd_falls = crossings(time, pd, pd_half, rising=False)
+    pd_rises = crossings(time, pd, pd_half, rising=True)
+    if len(pd_falls) == 0:
+        raise MeasureError("PD never falls, so there is no wake-up to measure")
+    clk_rises = crossings(time, clk, half, rising=True)
+    clk_falls = crossings(time, clk, half, rising=False)
+    ready_rises = crossings(time, ready, half, rising=True)
+    osc_rises = crossings(time, clk_osc, half, rising=True)
+    por_rises = crossings(time, por_n, half, rising=True)
+    violations = 0
+    notes = []
+
+    # WAKES
+    wakes = []
+    for fall in pd_falls:
+        later_rise = pd_rises[pd_rises > fall]
+        end = later_rise[0] if len(later_rise) else time[-1]
+        ready_edge = ready_rises[(ready_rises > fall) & (ready_rises < end)]
+        if len(ready_edge) == 0:
+            violations += 1
+            notes.append(f"READY never rises after PD falls at {fall * 1e6:.3f} us")
+            wakes.append({"fall": fall, "end": end, "ready": None})
+            continue
+        por = por_rises[(por_rises > fall) & (por_rises < ready_edge[0])]
+        if len(por) == 0:
+            violations += 1
+            notes.append(f"no por_n rise between PD falling at {fall * 1e6:.3f} us and READY")
+            count = None
+        else:
+            count = int(np.count_nonzero((osc_rises > por[-1]) & (osc_rises < ready_edge[0])))
+            if count != EXPECTED_COUNT:
+                violations += 1
+                notes.append(f"{count} clk_osc cycles from por_n to READY, not {EXPECTED_COUNT}")
+        wakes.append({"fall": fall, "end": end, "ready": ready_edge[0], "count": count})
+
+    # SETTLED CLOCK
+    first = next((wake for wake in wakes if wake["ready"] is not None), None)
+    if first is None:
+        raise MeasureError("READY never rises, so there is no settled clock: " + "; ".join(notes))
+    rises = clk_rises[(clk_rises > first["ready"]) & (clk_rises < first["end"])]
+    if len(rises) < SETTLED_PERIODS + 2:
+        raise MeasureError(f"only {len(rises)} CLK cycles after READY, fewer than {SETTLED_PERIODS + 2}")
+    window = rises[-SETTLED_PERIODS - 1:]
+    period = float(np.mean(np.diff(window)))
+    highs = [clk_falls[(clk_falls > start)][0] - start for start in window[:-1]]
+    duty = 100.0 * float(np.mean(highs)) / period
+    inside = (time >= window[0]) & (time <= window[-1])
+    active = float(np.trapezoid(supply_current[inside], time[inside]) / (window[-1] - window[0]))
+
+    # PERIOD ERROR AFTER READY
+    errors = []
+    for wake in wakes:
+        if wake["ready"] is None:
+            continue
+        cycle = clk_rises[(clk_rises > wake["ready"]) & (clk_rises < wake["end"])]
+        errors += [abs(step / period - 1) for step in np.diff(cycle)]
+    ready_error = 100.0 * max(errors) if errors else math.nan
+
+    # INVARIANTS
+    for rise in clk_rises:
+        if value_at(time, pd, rise) > pd_half or value_at(time, ready, rise) < half:
+            violations += 1
+            notes.append(f"CLK rises at {rise * 1e6:.4f} us while PD is high or READY is low")
+    high_while_not_ready = (clk > half) & (ready < half)
+    episodes = int(np.count_nonzero(high_while_not_ready[1:] & ~high_while_not_ready[:-1]) + high_while_not_ready[0])
+    if episodes:
+        violations += episodes
+        notes.append(f"CLK high while READY low {episodes} times")
+    for rise in clk_rises:
+        after = clk_falls[clk_falls > rise]
+        width = (after[0] if len(after) else time[-1]) - rise
+        if width < MIN_HIGH_SHARE * period:
+            violations += 1
+            notes.append(f"CLK high phase of {width * 1e9:.2f} ns at {rise * 1e6:.4f} us")
+    short_edges = runts(time, clk, 0.1 * CORE_VOLTS, 0.9 * CORE_VOLTS)
+    if short_edges:
+        violations += short_edges
+        notes.append(f"{short_edges} CLK edges that do not cross 10% and 90% of {CORE_VOLTS} V")
+
+    # REVIEW FIGURES
+    rail_cycles = 0
+    for name, top in rails:
+        wave = traces[name]
+        for wake in wakes:
+            if wake["ready"] is None or wake.get("count") is None:
+                continue
+            start = por_rises[(por_rises > wake["fall"]) & (por_rises < wake["ready"])][-1]
+            for rise in osc_rises[(osc_rises > start) & (osc_rises < wake["ready"])]:
+                level = value_at(time, wave, rise)
+                rail_cycles += int(level < RAIL_MARGIN or level > top - RAIL_MARGIN)
+
+    pd_window = (time > pd_falls[0] - 1e-6) & (time < pd_falls[0] - 0.1e-6)
+    if np.count_nonzero(pd_window) < 2:
+        raise MeasureError("less than 1 us of power-down before PD falls")
+    pd_current = float(np.trapezoid(supply_current[pd_window], time[pd_window]) / np.ptp(time[pd_window]))
+    ready_times = {f"wake{index + 1}": wake["ready"] - wake["fall"] for index, wake in enumerate(wakes) if wake["ready"] is not None}
+    _, slowest_wake = worst(ready_times, 0.0)
+    figures = {
+        "freq_mhz": 1e-6 / period,
+        "duty_pct": duty,
+        "ready_us": slowest_wake * 1e6,
+        "ready_error_pct": ready_error,
+        "violations": violations,
+        "active_ma": active * 1e3,
+        "pd_ua": pd_current * 1e6,
+        "wakes": len(wakes),
+        "rail_cycles": rail_cycles,
+    }
+    for key, value in ready_times.items():
+        figures[f"ready_{key}_us"] = value * 1e6
+    if "v(xdut.vreg)" in traces:
+        vreg = traces["v(xdut.vreg)"]
+        figures["vreg_ripple_mv"] = 1e3 * float(np.ptp(vreg[inside]))
+        figures["vreg_peak_v"] = float(np.max(vreg))
+    return figures, notes
+
+
+def spread_figures(traces):
+    """The settled frequency of one mismatch sample: the last periods before the run ends."""
+    time, clk, ready = traces["time"], traces["v(clk)"], traces["v(ready)"]
+    half = CORE_VOLTS / 2
+    ready_rises = crossings(time, ready, half, rising=True)
+    if len(ready_rises) == 0:
+        raise MeasureError("READY never rises")
+    rises = crossings(time, clk, half, rising=True)
+    rises = rises[rises > ready_rises[0]]
+    if len(rises) < SETTLED_PERIODS + 1:
+        raise MeasureError(f"only {len(rises)} CLK cycles after READY")
+    period = float(np.mean(np.diff(rises[-SETTLED_PERIODS - 1:])))
+    return {"freq_mhz": 1e-6 / period}, []
+
+
+# COMMAND LINE
+CLOCK_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)", "i(vdd)"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print Lubtick's clock figures from an ngspice raw file.")
+    parser.add_argument("kind", choices=["clock", "spread"])
+    parser.add_argument("raw", help="raw file written by the bench")
+    parser.add_argument("--rail", action="append", default=[], metavar="TRACE:TOP",
+                        help="an amplifier output whose cycles near a rail (0 or TOP volts) are counted")
+    parser.add_argument("--trace", action="append", default=[], help="an optional trace to read as well")
+    args = parser.parse_args(argv)
+    try:
+        if args.kind == "clock":
+            rails = [(name, float(top)) for name, top in (item.rsplit(":", 1) for item in args.rail)]
+            traces = read_raw(args.raw, CLOCK_TRACES + [name for name, _ in rails] + args.trace)
+            figures, notes = clock_figures(traces, rails)
+        else:
+            figures, notes = spread_figures(read_raw(args.raw, ["v(clk)", "v(ready)"]))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
