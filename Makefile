@@ -1,16 +1,63 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test clean
+.PHONY: all setup tables macro check test clean
 
-all: tables
+all: setup
 
-tables:
+# SET-UP
+setup: $(VENV)/.done cosim tables
+
+$(VENV)/.done: requirements.txt scripts/setup
+	scripts/setup $(VENV)
+	touch $@
+
+tables: $(VENV)/.done
 	$(PYTHON) scripts/tables.py --temp 27
 	$(PYTHON) scripts/tables.py --temp -40
 	$(PYTHON) scripts/tables.py --temp 125
 
-test:
+# MAIN JOB
+# The whole macro at typical, with every figure that the clock bench prints.
+macro: setup
+	signoff sim signoff/lubtick.toml clock --corner tt
+
+# TESTS AND SIGN-OFF
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
+
+check: setup test
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
+
+# CO-SIMULATION
+# The shared library is built as ngspice's vlnggen script builds it, but into
+# build/cosim and from .sv sources, which vlnggen does not accept.
+VERILATOR ?= verilator
+NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+COSIM_DIR := build/cosim
+COSIM_OBJ := $(COSIM_DIR)/obj
+COSIM_RTL := rtl/lubtick_wake_cosim.sv rtl/lubtick_wake.sv
+COSIM_FLAGS := --Mdir $(COSIM_OBJ) --prefix Vlng --top-module lubtick_wake_cosim \
+	--no-timing -Wno-NOLATCH --CFLAGS -fpic --build-jobs 1
+
+.PHONY: cosim
+
+cosim: $(COSIM_DIR)/lubtick_wake_cosim.so
+
+$(COSIM_DIR)/lubtick_wake_cosim.so: $(COSIM_RTL)
+	rm -rf $(COSIM_OBJ)
+	mkdir -p $(COSIM_OBJ)
+	$(VERILATOR) $(COSIM_FLAGS) --cc $(COSIM_RTL)
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
+	sed -n '/VL_INOUT/!s/.*VL_IN\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
+	$(VERILATOR) $(COSIM_FLAGS) --CFLAGS -I$(NGSPICE_SHIM) --cc --build --exe \
+		$(NGSPICE_SHIM)/verilator_main.cpp $(NGSPICE_SHIM)/verilator_shim.cpp $(COSIM_RTL)
+	g++ --shared $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
+		$(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread -o $@

@@ -2,15 +2,14 @@ Lubtick clock bench: power-down current, wake-up, settled clock, PD across the c
 .include ../cells/lubtick.spice
 .include macro_fixture.inc
 
-* TIMELINE
-* PD falls at 4 us for the first wake. 10 ns after the first CLK rise past tarm1, PD rises for 300 ns,
-* which stops the analog and forces a full restart. After tarm2, PD rises in the middle of a low phase.
-.param tpd=4u tarm1=27u thold1=300n tarm2=48u tstop=49u
+.param tpd=3u
 
+* The sequencer ends the run. The 80 us limit is reached only if READY never returns.
 .control
 set filetype=binary
-save v(clk) v(ready) v(pd) i(vdd) v(xdut.clk_osc) v(xdut.por_n) v(xdut.vreg) v(xdut.vcs)
-tran 0.5n 49u 0 2n
+save v(clk) v(ready) v(pd) i(vdd) v(xdut.clk_osc) v(xdut.por_n) v(xdut.vreg) v(xdut.vcs) v(xdut.xtpc.ngate)
+stop when v(finish_a) > 0.5
+tran 0.5n 80u 0 10n
 write clock.raw
 .endc
 .end

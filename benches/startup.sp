@@ -1,0 +1,123 @@
+Lubtick startup: bias, regulator and pd_ctrl at power-up and after a short power-down
+
+.param t_up={ramp_us*1u} t_pd={ramp_us*1u+20u} t_end={ramp_us*1u+45u}
+.csparam t_up={t_up}
+.csparam t_pd={t_pd}
+.csparam t_end={t_end}
+
+.include ../cells/bias.spice
+.include ../cells/regulator.spice
+.include ../cells/pd_ctrl.spice
+
+* SUPPLIES AND INPUTS
+Vsup vdd_src 0 PWL(0 0 {t_up} {vdd})
+Rsup vdd_src vdd 1
+* supply pin and its decoupling
+Csup vdd 0 10p
+Vref vbg_src 0 {vbg}
+Rref vbg_src vbg 10k
+Vpd pd_src 0 PWL(0 0 {t_pd} 0 {t_pd+10n} {vdd} {t_pd+1u} {vdd} {t_pd+1u+10n} 0)
+Rpd pd_src pd 1k
+Rclken clk_en 0 10k
+
+* BLOCKS
+xbias vdd 0 pd_hv ib_reg ib_tpc ib_rep ib_d2s ib_pd bgood bias
+xreg vdd 0 vbg ib_reg pd_hv bgood vreg regulator
+xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv pd_ctrl
+
+* LOADS
+* 0.2 mA of ring, d2s and sensor current at 1.2 V
+Vload vreg vreg_load 0
+XRload vreg_load 0 0 rppd w=2u l=46u b=0
+Vprobe ib_tpc ib_tpc_m 0
+XMtpc ib_tpc_m ib_tpc_m vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrep ib_rep ib_rep vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vd2s ib_d2s ib_d2s_m 0
+XMd2s ib_d2s_m ib_d2s_m vreg vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wake logic bridge inputs
+Cpor por_n 0 5f
+Cpdlv pd_lv 0 5f
+
+.control
+save v(vdd) v(vreg) v(pd) v(por_n) i(vprobe) i(vsup) i(vload) i(vd2s) v(ib_d2s)
+tran 5n $&t_end 0 20n
+let vfin = v(vdd)[length(v(vdd))-1]
+let ib = -i(vprobe)
+
+meas tran t90 when v(vdd)=$&vfin*0.9 rise=1
+let tfin = t_pd - 1u
+meas tran ibfin find ib at=$&tfin
+meas tran vreg_peak_v max v(vreg) from=0 to=$&t_end
+let lv_vmax_v = vreg_peak_v
+echo "lv_vmax_v = $&lv_vmax_v"
+
+* settling: the last exit from the 5% band before the power-down
+let lo = 0.95*ibfin
+let hi = 1.05*ibfin
+let tset = 0
+let n = length(ib)
+let k = 0
+while k < n
+  if time[k] < t_pd - 0.5u
+    if ib[k] < lo
+      let tset = time[k]
+    end
+    if ib[k] > hi
+      let tset = time[k]
+    end
+  end
+  let k = k + 1
+end
+* a current that settles before VDD reaches 90% counts as zero
+let bias_us = (tset - t90)*1e6
+if bias_us < 0
+  let bias_us = 0
+end
+echo "bias_us = $&bias_us"
+
+let tres = 0
+let k = 0
+while k < n
+  if time[k] > t_pd + 1u
+    if ib[k] < lo
+      let tres = time[k]
+    end
+    if ib[k] > hi
+      let tres = time[k]
+    end
+  end
+  let k = k + 1
+end
+let restart_bias_us = (tres - t_pd - 1u)*1e6
+echo "restart_bias_us = $&restart_bias_us"
+
+meas tran tpor when v(por_n)=0.6 rise=1 from=0 to=$&t_pd
+let por_us = (tpor - t90)*1e6
+if por_us < 0
+  let por_us = 0
+end
+echo "por_us = $&por_us"
+let tback = t_pd + 1u
+meas tran tpor2 when v(por_n)=0.6 rise=1 from=$&tback to=$&t_end
+let restart_por_us = (tpor2 - t_pd - 1u)*1e6
+echo "restart_por_us = $&restart_por_us"
+let tlate = t_pd + 2u
+meas tran vreg_pd_min_v min v(vreg) from=$&t_pd to=$&tlate
+let ib_ua = ibfin*1e6
+echo "ib_ua = $&ib_ua"
+meas tran ibd2s find i(vd2s) at=$&tfin
+meas tran vd2s_pin_v find v(ib_d2s) at=$&tfin
+let ib_d2s_ua = -ibd2s*1e6
+echo "ib_d2s_ua = $&ib_d2s_ua"
+
+* supply current of the three blocks, load current removed
+let iown = -i(vsup) - i(vload)
+meas tran idd_own find iown at=$&tfin
+let idd_own_ua = idd_own*1e6
+echo "idd_own_ua = $&idd_own_ua"
+let tpdi = t_pd + 0.9u
+meas tran idd_pd find iown at=$&tpdi
+let idd_pd_ua = idd_pd*1e6
+echo "idd_pd_ua = $&idd_pd_ua"
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it and who got only the
+specification and the plan. Each finding below is a failing case that they worked through by hand. A
+second review of the plan added S1 to S3, and R12 was found while the wake logic was built. We keep
+each finding with its fix and the test or run that covers it.
+
+Most findings share one cause. The frequency moves by S = 2/ov - 1/dV per volt of error in vcomp, so
+every millivolt at vcomp is booked through S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At slow_lowrc a beta-multiplier current feeding the sensor moves with rppd, shifting
+       Vsg by 5 to 10 mV and the frequency by 4.5 to 20%.
+     - high
+     - The sensor current is MOS-only, its Vsg a resistor-ratio fraction of VREG. The beta
+       multiplier biases only amplifiers and comparators.
+     - Built in ``tpc``. The locked error goal at slow_lowrc and fast_highrc, and a clock run
+       with rppd at wcs and bcs, are later work (corners issue).
+   * - R2
+     - 2 mV of OPA2 offset was booked as 0.4%, but through S it is 1.6 to 4%.
+     - high
+     - Loads at ov = 0.35 V and dV = 0.75 V (S = 4.4 per volt), mismatch budgeted in mV at
+       vcomp, input devices of 40 um2 or more.
+     - Row ``replica_slope`` (bench ``replica``, 2 mV step of vcomp) and the locked
+       ``freq_sigma`` row (bench ``spread``).
+   * - R3
+     - With the Miller capacitor inside the amplifier and 20 pF on VREG the regulator crosses
+       near 2.3 MHz with no margin and VREG rings at each CLK edge.
+     - high
+     - Miller capacitor from VREG to the first-stage output, non-inverting second stage.
+     - Locked ``regulator_margin`` row (bench ``loops``), row ``vreg_ripple`` (bench ``clock``).
+   * - R4
+     - PD rises 10 ns after a CLK rise and READY falls while CLK stays high for another 52 ns.
+     - high
+     - READY is gated by the clock gate, and the violation count follows the plan's definition.
+     - Locked ``function_typ`` and ``function`` rows. The clock bench raises PD 10 ns into a high
+       phase and again in the middle of a low phase.
+   * - R5
+     - Nulling df/dT at 27 C leaves a bow of 5 to 6% at 125 C.
+     - medium
+     - k and a are chosen together to minimise the error at -40, 27 and 125 C.
+     - Clock bench at tt at -40 and 125 C (locked ``freq_max`` and ``freq_min`` rows). The
+       model's fine temperature sweep is later work.
+   * - R6
+     - pd_lv reaches the latch 0.1 ns before clk_osc rises and a sub-nanosecond runt reaches CLK.
+     - high
+     - The AND takes clk_osc delayed by about 2 ns, and the latch is transparent only while both
+       copies are low.
+     - Built in ``out_drv`` and ``rtl/lubtick_wake.sv``. Bench ``wake`` steps PD across the
+       phases. The gate bench from the kit's cells is later work (pending).
+   * - R7
+     - A 20 ns PD pulse inside a high phase leaves the count at 64, so READY returns at once.
+     - high
+     - The count and ready clear asynchronously while pd_lv is high, and pd_hv holds until VREG
+       is below the POR threshold.
+     - Built in ``rtl/lubtick_wake.sv`` and ``pd_ctrl``. The pulses bench is later work (pending).
+   * - R8
+     - VDD ramps to 3.6 V in 1 us with PD low and VREG follows VDD.
+     - high
+     - The pass gate is held at VDD until bias-good, and VREG rises under a soft start.
+     - Rows ``vreg_peak`` and ``lv_stress`` (bench ``startup`` at ramps of 1 and 100 us).
+   * - R9
+     - While VREG ramps, OPA1 and OPA2 rail and 64 cycles pass while the loops recover.
+     - high
+     - por_n rises 4 us after VREG-good.
+     - Row ``rail_cycles`` and the locked ``ready_accuracy`` row (bench ``clock``).
+   * - R10
+     - The drawn core's checks are in no configuration.
+     - high
+     - osc_core gets a layout key and a configuration of kind analog.
+     - Later work (layout issue), listed as pending.
+   * - R11
+     - The stretch rows judged an absolute window.
+     - medium
+     - The lock prints ``freq_error_stretch_margin_pct``.
+     - Every ``signoff run`` of ``signoff/lubtick.toml``.
+   * - R12
+     - The plan makes READY = ready AND clk_en while ready clears at once on pd_lv, so READY
+       falls while the last CLK high phase still runs (the R4 case again).
+     - high
+     - READY is taken from a second latch with the gate's window, D = ready, so it falls with
+       clk_en after the last full high phase.
+     - Bench ``wake`` and the locked ``function`` rows.
+   * - S1
+     - The MOS-only sensor current cancels Kp, so dV = A|Vtp| + B with one free setting, which
+       cannot flatten both temperature and a 30 mV threshold shift.
+     - high
+     - See the closing notes of the first transistor cut: the corner runs of bench ``core``
+       decide it.
+     - Bench ``core`` at the MOS corners and at -40 and 125 C, and the locked error goal.
+   * - S2
+     - CLK is unguarded while VREG rises, and a latch that powers up at 1 can pass a runt.
+     - high
+     - The gate latch clears while por_n is low, and a VDD-level por (POR_HV) holds CLK and
+       READY low through sg13_hv pull-downs.
+     - Built in ``rtl/lubtick_wake.sv``, ``pd_ctrl`` and ``out_drv``. A transistor-level VREG
+       ramp with the latch preset to 1 belongs to the gate bench (pending).
+   * - S3
+     - Nothing discharges VREG, so a restart after a short power-down waits for leakage, and
+       only the first wake is timed.
+     - high
+     - An sg13_hv NMOS driven by pd_hv discharges VREG. The clock bench times a second wake
+       after a 300 ns power-down from the running state and reports the worst.
+     - Locked ``ready_time`` row (bench ``clock``), bench ``startup`` (restart phase).
