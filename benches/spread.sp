@@ -1,14 +1,26 @@
-Lubtick spread bench: settled frequency of one mismatch sample at typical
+Lubtick spread bench: settled oscillator frequency of one mismatch sample
 .include ../cells/lubtick.spice
 .include macro_fixture.inc
 
-* One wake only: the PD windows of the clock bench lie past the end of the run.
-.param tpd=4u tarm1=1 thold1=300n tarm2=1
+.param tpd=3u
+
+* STOP COUNTER
+* The run stops 24 clk_osc cycles after por_n rises, by which time both loops have settled.
+Aspread_in [xdut.clk_osc xdut.por_n] [osc_d por_d] seq_adc
+Apor_n por_d por_low seq_inverter
+Aosc0 osc0_n osc_d NULL por_low osc0 osc0_n seq_flop
+Aosc1 osc1_n osc0_n NULL por_low osc1 osc1_n seq_flop
+Aosc2 osc2_n osc1_n NULL por_low osc2 osc2_n seq_flop
+Aosc3 osc3_n osc2_n NULL por_low osc3 osc3_n seq_flop
+Aosc4 osc4_n osc3_n NULL por_low osc4 osc4_n seq_flop
+Asettled [osc4 osc3] settled seq_and
+Aspread_out [settled] [settled_a] seq_dac
 
 .control
 set filetype=binary
-save v(clk) v(ready)
-tran 0.5n 25u 0 2n
+save v(xdut.clk_osc) v(xdut.por_n) v(settled_a)
+stop when v(settled_a) > 0.5
+tran 0.5n 60u 0 10n
 write spread.raw
 .endc
 .end

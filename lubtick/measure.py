@@ -123,17 +123,24 @@ def clock_figures(traces, rails=()):
             notes.append(f"READY never rises after PD falls at {fall * 1e6:.3f} us")
             wakes.append({"fall": fall, "end": end, "ready": None})
             continue
+        # The count starts when its clear is released: at por_n rising, or at PD falling where the
+        # analog kept running through a short PD pulse and por_n stayed high.
         por = por_rises[(por_rises > fall) & (por_rises < ready_edge[0])]
-        if len(por) == 0:
+        if len(por):
+            start = por[-1]
+        elif value_at(time, por_n, fall) > half:
+            start = fall
+        else:
+            start = None
             violations += 1
             notes.append(f"no por_n rise between PD falling at {fall * 1e6:.3f} us and READY")
-            count = None
-        else:
-            count = int(np.count_nonzero((osc_rises > por[-1]) & (osc_rises < ready_edge[0])))
+        count = None
+        if start is not None:
+            count = int(np.count_nonzero((osc_rises > start) & (osc_rises < ready_edge[0])))
             if count != EXPECTED_COUNT:
                 violations += 1
-                notes.append(f"{count} clk_osc cycles from por_n to READY, not {EXPECTED_COUNT}")
-        wakes.append({"fall": fall, "end": end, "ready": ready_edge[0], "count": count})
+                notes.append(f"{count} clk_osc cycles from the count's release to READY, not {EXPECTED_COUNT}")
+        wakes.append({"fall": fall, "end": end, "ready": ready_edge[0], "count": count, "start": start})
 
     # SETTLED CLOCK
     first = next((wake for wake in wakes if wake["ready"] is not None), None)
@@ -186,8 +193,7 @@ def clock_figures(traces, rails=()):
         for wake in wakes:
             if wake["ready"] is None or wake.get("count") is None:
                 continue
-            start = por_rises[(por_rises > wake["fall"]) & (por_rises < wake["ready"])][-1]
-            for rise in osc_rises[(osc_rises > start) & (osc_rises < wake["ready"])]:
+            for rise in osc_rises[(osc_rises > wake["start"]) & (osc_rises < wake["ready"])]:
                 level = value_at(time, wave, rise)
                 rail_cycles += int(level < RAIL_MARGIN or level > top - RAIL_MARGIN)
 
@@ -218,16 +224,16 @@ def clock_figures(traces, rails=()):
 
 
 def spread_figures(traces):
-    """The settled frequency of one mismatch sample: the last periods before the run ends."""
-    time, clk, ready = traces["time"], traces["v(clk)"], traces["v(ready)"]
+    """The oscillator frequency of one mismatch sample, over the last periods after por_n rose."""
+    time, clk_osc, por_n = traces["time"], traces["v(xdut.clk_osc)"], traces["v(xdut.por_n)"]
     half = CORE_VOLTS / 2
-    ready_rises = crossings(time, ready, half, rising=True)
-    if len(ready_rises) == 0:
-        raise MeasureError("READY never rises")
-    rises = crossings(time, clk, half, rising=True)
-    rises = rises[rises > ready_rises[0]]
+    por_rises = crossings(time, por_n, half, rising=True)
+    if len(por_rises) == 0:
+        raise MeasureError("por_n never rises")
+    rises = crossings(time, clk_osc, half, rising=True)
+    rises = rises[rises > por_rises[-1]]
     if len(rises) < SETTLED_PERIODS + 1:
-        raise MeasureError(f"only {len(rises)} CLK cycles after READY")
+        raise MeasureError(f"only {len(rises)} clk_osc cycles after por_n")
     period = float(np.mean(np.diff(rises[-SETTLED_PERIODS - 1:])))
     return {"freq_mhz": 1e-6 / period}, []
 
@@ -250,7 +256,7 @@ def main(argv=None):
             traces = read_raw(args.raw, CLOCK_TRACES + [name for name, _ in rails] + args.trace)
             figures, notes = clock_figures(traces, rails)
         else:
-            figures, notes = spread_figures(read_raw(args.raw, ["v(clk)", "v(ready)"]))
+            figures, notes = spread_figures(read_raw(args.raw, ["v(xdut.clk_osc)", "v(xdut.por_n)"]))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
