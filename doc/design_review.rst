@@ -95,9 +95,13 @@ every millivolt at vcomp is booked through S.
      - The MOS-only sensor current cancels Kp, so dV = A|Vtp| + B with one free setting, which
        cannot flatten both temperature and a 30 mV threshold shift.
      - high
-     - See the closing notes of the first transistor cut: the corner runs of bench ``core``
-       decide it.
-     - Bench ``core`` at the MOS corners and at -40 and 125 C, and the locked error goal.
+     - Confirmed by simulation. With VCOMP forced, the ring needs VCOMP shifts of -68 mV (ss)
+       and +77 mV (ff) at 27 C, while tpc gives -14 and +16 mV. The best setting found leaves a
+       bow of about 6% at tt and -16% to +38% over the MOS corners. The fix adds a
+       process-independent term to dV, which changes the architecture and needs a new review
+       first. Until then the error goal stays open.
+     - Bench ``core`` at the MOS corners and at -40 and 125 C, the clock bench at every corner,
+       and the locked ``freq_error_pct`` goal (pending).
    * - S2
      - CLK is unguarded while VREG rises, and a latch that powers up at 1 can pass a runt.
      - high
@@ -109,6 +113,8 @@ every millivolt at vcomp is booked through S.
      - Nothing discharges VREG, so a restart after a short power-down waits for leakage, and
        only the first wake is timed.
      - high
-     - An sg13_hv NMOS driven by pd_hv discharges VREG. The clock bench times a second wake
-       after a 300 ns power-down from the running state and reports the worst.
-     - Locked ``ready_time`` row (bench ``clock``), bench ``startup`` (restart phase).
+     - An sg13_hv NMOS driven by pd_hv discharges VREG. The clock bench times every wake and
+       reports the worst, and its second wake follows a 10 ns PD pulse with the analog running.
+     - Bench ``startup`` (restart 1 us after PD rises from the running supply: restart_por_us),
+       the locked ``ready_time`` row. READY after short and long power-downs of the whole macro
+       belongs to the pulses bench (pending).

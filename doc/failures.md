@@ -1,4 +1,40 @@
 # Design failures
 
-Each failure met while building Lubtick, with its cause and the fix. The newest are at the end.
+Each failure met while building Lubtick, with its cause and the fix. The newest are at the end of each
+group.
 
+## Supply and power-down (bias, regulator, pd_ctrl)
+
+- VREG rose to 0.63 V on a 1 us power-up at tt. The weak pull-ups that hold the pass gate were too strong and raced BGOOD. Fixed with single 0.3/200 um pull-ups (0.15 uA) and VDD-coupled MOS capacitors on the start and sense nodes.
+- PD_HV latched high during the VDD ramp. Fixed with a MOS capacitor from VDD that holds the detector node high at power-up.
+- The pass device opened before the amplifier had slewed, so VREG reached 0.58 V with the soft start near zero. Fixed by parking the first-stage output while disabled and limiting the pass current by an RC ramp on the gate of the 16 uA sink.
+- VREG reached 1.35 to 1.37 V on the 100 us ramp, because the regulator was released near VDD = 2 V with a starved input stage. Fixed with a replica headroom check in the enable and a soft-start current of 0.25 uA (about 5 us).
+- The regulator's output impedance peaked at 1.3 kOhm near 15 MHz at 20 uA of load, because the gate pole was too low. Fixed with a 20:1 pass ratio and a 20/0.45 um pass device.
+- Power-down current was 23 uA, from a slowly moving detector node into an inverter. Fixed with 4 um channels in that inverter and in the POR ramp inverter.
+- ngspice stopped with "timestep too small" at PD and start-up edges. Stacks of four pull-up devices, whose midpoints swung to -3.4 V, were removed and two fast stages were added after the detector. One case still fails: the startup bench at fast_highrc with the 100 us ramp, just after PD falls. Its cause is not found, and it is listed in `signoff/pending`.
+
+## Compensated oscillator (tpc, replica_amp, osc_core)
+
+- A PMOS accumulation gate load gave little capacitance over 0.45 to 1.2 V, because the flat-band voltage of the p+ gate lies near 1 V. It became an sg13_lv NMOS inversion load.
+- The first ring ran at 27 MHz with 16 uA tails. The loads went to 1.3/2 um and gate load was added, which gave 8.05 MHz at 10.3 uA.
+- The TPC loop oscillated (phase margin -35 degrees at a 12 MHz crossover) with 3.8 pF on VCOMP as its intended dominant pole, because 70 dB of loop gain pushed the crossover too high. It now has a 2 pF Miller capacitor with an 18 kOhm rppd zero resistor across the output NMOS, which gives 88 degrees.
+- The TPC loop closes inside the cell, so it cannot be broken at a port. A 10 kOhm rppd input filter was added, which the loops bench stretches to break the loop.
+- The loop benches read 180 degrees at DC with both injection sources active in one run, and the ring's linearised balance point coupled through a 2 Ohm VREG source. Each loop now gets its own AC run, and VREG is stiff in the AC bench.
+- After a restart from the DC balance point, some forced-VCOMP runs counted spurious zero crossings. Crossings are now counted at a differential level of +0.1 V.
+- The compensation cannot meet the untrimmed error. At tt the temperature bow is about +6% at both -40 and 125 C, and the MOS corners give -16% (slow) to +38% (fast). The process corners need about five times the sensor's response, and at that gain the temperature error grows to tens of percent. This is the second review's case S1. A fix changes the architecture and goes through a new review, so the error goal stays open in `signoff/pending` with its figures.
+
+## Clock path and wake logic (d2s, out_drv, wake logic)
+
+- READY fell only 0.19 ns after CLK at tt, because RDY and CLK_EN leave their latches together. A delay of about 2 ns was added before the READY driver.
+- With a 1/1 um diode, the IB pin of d2s sat only 0.46 V below VREG at fast, too little for a cascoded sink. A 0.5/1 um diode gives 0.555 V.
+- ngspice's vlnggen accepts only .v files and builds in the current folder. The Makefile repeats its steps into `build/cosim`.
+- Verilator gives a NOLATCH warning on an always_latch with a clear, which stops the build. The co-simulation build passes `-Wno-NOLATCH`.
+- The plan made READY = ready AND clk_en while ready clears at once on pd_lv, so READY fell while the last CLK high phase still ran. READY now comes from a second latch with the gate's window (review finding R12).
+
+## Benches and integration
+
+- A default `.param vdd=...` in a deck comes after the corner's own parameters, and ngspice keeps the last definition, so a corner's supply was overridden. No deck sets vdd.
+- The clock bench drove CLK from the load buffer's output, because the kit's sg13g2_buf_2 takes its ports as X A VDD VSS. The buffer instances now follow that order.
+- The first clock bench did not finish in 10 minutes. Its PD stimulus was built from behavioural sources with hard steps, which ngspice followed with tiny steps and a "timestep too small" at a larger maximum step. The stimulus is now event-driven logic with 1 ns bridge edges, and the run stops on the sequencer's own finish signal after a count of cycles.
+- The clock bench still takes 8.5 minutes at tt against a 2 minute target. Device evaluation takes 87% of the run (ngspice's own counters), the ring needs about 400 time points a cycle, and the wake-up alone is about 17 us of simulated time. A looser reltol of 1e-3 stopped with "timestep too small", and the KLU solver and a larger maximum step changed the time by less than 25%. The sequence was shortened instead: the first PD pulse is 10 ns long, so the analog keeps running and only the count restarts.
+- The measurement counted a violation on the second wake, because por_n stays high through a short PD pulse. The count now starts where its clear is released, at por_n rising or at PD falling.
