@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables macro check test clean
+.PHONY: all setup tables delay macro check test clean
 
 all: setup
 
@@ -17,6 +17,12 @@ tables: $(VENV)/.done
 	$(PYTHON) scripts/tables.py --temp 27
 	$(PYTHON) scripts/tables.py --temp -40
 	$(PYTHON) scripts/tables.py --temp 125
+
+# The ring's delay table takes about 3 minutes a temperature, so it is not part of the set-up.
+delay: $(VENV)/.done
+	$(PYTHON) scripts/delay_table.py --temp 27
+	$(PYTHON) scripts/delay_table.py --temp -40
+	$(PYTHON) scripts/delay_table.py --temp 125
 
 # MAIN JOB
 # The whole macro at typical, with every figure that the clock bench prints.

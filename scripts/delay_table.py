@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Builds delay tables of the ring from ngspice transients with vcomp forced.
-
-Writes build/tables/ring_PROCESS_T.csv (one file a process corner and temperature) with, against vcomp:
-the ring frequency, one stage delay, the output swing and the VREG current of replica_amp and osc_core.
-"""
-
 import argparse
 import csv
 import re
@@ -69,7 +63,7 @@ save v(outp) v(outn) i(vreg)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="delay tables of the ring, from ngspice transients with vcomp forced")
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args()

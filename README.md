@@ -78,7 +78,8 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
 `build/venv` from `requirements.txt`, builds the co-simulated wake logic with Verilator (`make cosim`) and
-builds the gm/ID sizing tables from ngspice sweeps (`make tables`).
+builds the gm/ID sizing tables from ngspice sweeps (`make tables`). The ring's delay table (`make delay`)
+takes about 10 minutes and is built only on request.
 
 ## Benches
 
@@ -92,7 +93,8 @@ builds the gm/ID sizing tables from ngspice sweeps (`make tables`).
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
 
 A whole `signoff run signoff/lubtick.toml` took 35 minutes on 8 cores (273 CPU minutes), most of it in the
-21 clock runs and the 30 spread samples. The clock bench misses its run-time target of 2 minutes. The wake-up itself takes about 17 us of
+21 clock runs and the 30 spread samples, and `.ci/run` on a clean clone took 41 minutes, above the 30 minute
+aim for CI. The clock bench misses its run-time target of 2 minutes. The wake-up itself takes about 17 us of
 simulated time and the ring costs about 19 s of CPU time for each microsecond, see `doc/failures.md`.
 
 ## Repository
