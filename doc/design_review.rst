@@ -95,8 +95,9 @@ every millivolt at vcomp is booked through S.
      - The MOS-only sensor current cancels Kp, so dV = A|Vtp| + B with one free setting, which
        cannot flatten both temperature and a 30 mV threshold shift.
      - high
-     - Confirmed by simulation. With VCOMP forced, the ring needs VCOMP shifts of -68 mV (ss)
-       and +77 mV (ff) at 27 C, while tpc gives -14 and +16 mV. The best setting found leaves a
+     - Confirmed by simulation. In forced-VCOMP runs of replica_amp and osc_core at 27 C, the
+       ring needs VCOMP shifts of -68 mV (ss) and +77 mV (ff), while tpc gives -14 and +16 mV
+       (bench ``core``). The best setting found leaves a
        bow of about 6% at tt and -16% to +38% over the MOS corners. The fix adds a
        process-independent term to dV, which changes the architecture and needs a new review
        first. Until then the error goal stays open.

@@ -21,7 +21,7 @@ group.
 - The TPC loop closes inside the cell, so it cannot be broken at a port. A 10 kOhm rppd input filter was added, which the loops bench stretches to break the loop.
 - The loop benches read 180 degrees at DC with both injection sources active in one run, and the ring's linearised balance point coupled through a 2 Ohm VREG source. Each loop now gets its own AC run, and VREG is stiff in the AC bench.
 - After a restart from the DC balance point, some forced-VCOMP runs counted spurious zero crossings. Crossings are now counted at a differential level of +0.1 V.
-- The compensation cannot meet the untrimmed error. At tt the temperature bow is about +6% at both -40 and 125 C, and the MOS corners give -16% (slow) to +38% (fast). The process corners need about five times the sensor's response, and at that gain the temperature error grows to tens of percent. This is the second review's case S1. A fix changes the architecture and goes through a new review, so the error goal stays open in `signoff/pending` with its figures.
+- The compensation cannot meet the untrimmed error. In bench core, the temperature bow at tt is about +6% at both -40 and 125 C, and the MOS corners give -16% (slow) to +38% (fast). The process corners need about five times the sensor's response, and at that gain the temperature error grows to tens of percent. This is the second review's case S1. A fix changes the architecture and goes through a new review, so the error goal stays open in `signoff/pending` with its figures.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
