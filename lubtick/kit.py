@@ -1,4 +1,5 @@
 
+import csv
 import os
 import subprocess
 from pathlib import Path
@@ -35,3 +36,11 @@ def run(deck_text, folder, name="run"):
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck}: {bad[:2] or done.returncode}")
     return log
+
+
+def write_table(path, columns, rows):
+    """One CSV table with a header row and five significant digits."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows([f"{value:.5g}" for value in row] for row in rows)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -71,10 +70,7 @@ def main():
     for process in PROCESSES:
         name = f"ring_{process}_T{args.temp:g}"
         rows = sweep(process, args.temp, out / "runs" / name)
-        with open(out / f"{name}.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(COLUMNS)
-            writer.writerows([f"{value:.5g}" for value in row] for row in rows)
+        kit.write_table(out / f"{name}.csv", COLUMNS, rows)
         print(f"{name}: " + " ".join(f"{row[0]:.2f} V {row[1] / 1e6:.2f} MHz" for row in rows))
 
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -60,10 +59,7 @@ def main():
             rows = sweep(device, length, args.temp, out / "runs" / name)
             if not rows:
                 raise SystemExit(f"no points for {name}")
-            with open(out / f"{name}.csv", "w", newline="") as handle:
-                writer = csv.writer(handle)
-                writer.writerow(COLUMNS)
-                writer.writerows([f"{value:.5g}" for value in row] for row in rows)
+            kit.write_table(out / f"{name}.csv", COLUMNS, rows)
             print(f"{name}: {len(rows)} points")
 
 

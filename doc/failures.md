@@ -5,6 +5,8 @@ group.
 
 ## Supply and power-down (bias, regulator, pd_ctrl)
 
+The figures in this group come from the startup and regulator loop benches at the corner named.
+
 - VREG rose to 0.63 V on a 1 us power-up at tt. The weak pull-ups that hold the pass gate were too strong and raced BGOOD. Fixed with single 0.3/200 um pull-ups (0.15 uA) and VDD-coupled MOS capacitors on the start and sense nodes.
 - PD_HV latched high during the VDD ramp. Fixed with a MOS capacitor from VDD that holds the detector node high at power-up.
 - The pass device opened before the amplifier had slewed, so VREG reached 0.58 V with the soft start near zero. Fixed by parking the first-stage output while disabled and limiting the pass current by an RC ramp on the gate of the 16 uA sink.
@@ -15,6 +17,8 @@ group.
 
 ## Compensated oscillator (tpc, replica_amp, osc_core)
 
+The figures in this group come from the core, replica and loop benches at tt unless a corner is named.
+
 - A PMOS accumulation gate load gave little capacitance over 0.45 to 1.2 V, because the flat-band voltage of the p+ gate lies near 1 V. It became an sg13_lv NMOS inversion load.
 - The first ring ran at 27 MHz with 16 uA tails. The loads went to 1.3/2 um and gate load was added, which gave 8.05 MHz at 10.3 uA.
 - The TPC loop oscillated (phase margin -35 degrees at a 12 MHz crossover) with 3.8 pF on VCOMP as its intended dominant pole, because 70 dB of loop gain pushed the crossover too high. It now has a 2 pF Miller capacitor with an 18 kOhm rppd zero resistor across the output NMOS, which gives 88 degrees.
@@ -24,6 +28,8 @@ group.
 - The compensation cannot meet the untrimmed error. In bench core, the temperature bow at tt is about +6% at both -40 and 125 C, and the MOS corners give -16% (slow) to +38% (fast). The process corners need about five times the sensor's response, and at that gain the temperature error grows to tens of percent. This is the second review's case S1. A fix changes the architecture and goes through a new review, so the error goal stays open in `signoff/pending` with its figures.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
+
+The figures in this group come from the d2s and wake benches at the corner named.
 
 - READY fell only 0.19 ns after CLK at tt, because RDY and CLK_EN leave their latches together. A delay of about 2 ns was added before the READY driver.
 - With a 1/1 um diode, the IB pin of d2s sat only 0.46 V below VREG at fast, too little for a cascoded sink. A 0.5/1 um diode gives 0.555 V.
