@@ -1,0 +1,73 @@
+.subckt ptat VDD VSS VREG PD_HV IPTAT PTAT_GOOD
+
+* DELTA-VGS PAIR
+* Each group sits in its own n-well tied to its source, so the body effect does not enter Delta-VGS.
+XMa1 pg pg VREG VREG sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit of 160 um2, 0.13 mV of pair mismatch with 2 against 16
+XMa2 pg pg VREG VREG sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb1 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb2 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb3 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb4 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb5 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb6 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb7 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb8 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb9 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb10 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb11 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb12 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb13 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb14 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb15 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb16 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+
+* RP
+XRp1 VREG r1 VSS rppd w=0.5u l=30u b=0
+XRp2 r1 r2 VSS rppd w=0.5u l=30u b=0
+XRp3 r2 r3 VSS rppd w=0.5u l=30u b=0
+XRp4 r3 r4 VSS rppd w=0.5u l=30u b=0
+XRp5 r4 sp VSS rppd w=0.5u l=30u b=0
+
+* NMOS MIRROR
+XMn1 pg nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID near 7, long for matching
+XMn2 nd nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMn1
+XMn3 nc nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output copy, as XMn1
+XMn4 weak nd VSS VSS sg13_lv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; flag copy, same W/L as XMn1, small so that nd does not kick weak below VSS
+
+* OUTPUT MIRROR ON VDD
+XMc pd1 VREG nc VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; keeps XMn3 below VREG
+* With no current in XMn3, leakage through XMc lets nc float up towards VDD, so it is held at VSS until the flag is up.
+XMcl nc startb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; clamp
+XMpc pd1 pd1 pc1 pc1 sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; cascode diode, own well to drop the body effect
+XMp pc1 pc1 VDD VDD sg13_hv_pmos w=10u l=28u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; gm/ID near 4, 280 um2 for matching
+XMo po pc1 VDD VDD sg13_hv_pmos w=10u l=28u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; as XMp
+XMoc IPTAT pd1 po po sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; as XMpc
+
+* START-UP AND GOOD FLAG
+* XMn4 is compared with a VREG/rppd current, so the trip point moves with temperature alone, not with the rppd corner.
+* The injector runs until the flag is up, because the loop grows slowly on its own at low current.
+XMrd rx rx VREG VREG sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; reference diode near threshold
+XRr1 rx rr1 VSS rppd w=0.5u l=200u b=0
+XRr2 rr1 rr2 VSS rppd w=0.5u l=200u b=0
+XRr3 rr2 rr3 VSS rppd w=0.5u l=200u b=0
+XRr4 rr3 rr4 VSS rppd w=0.5u l=200u b=0
+XRr5 rr4 rr5 VSS rppd w=0.5u l=200u b=0
+XRr6 rr5 rr6 VSS rppd w=0.5u l=200u b=0
+XRr7 rr6 rr7 VSS rppd w=0.5u l=200u b=0
+XRr8 rr7 VSS VSS rppd w=0.5u l=200u b=0
+XMref weak rx VREG VREG sg13_lv_pmos w=1.8u l=1u ng=1 as=0.612p ad=0.612p ps=4.96u pd=4.96u  ; 0.45 of the reference
+XMinj ninj startb VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; injector
+XMen pg pdb ninj VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; opens the injector in power-down
+XMgp PTAT_GOOD weak VREG VREG sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter, long to limit crowbar
+XMgn PTAT_GOOD weak VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter, long to limit crowbar
+XMsp startb PTAT_GOOD VREG VREG sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter
+XMsn startb PTAT_GOOD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter
+
+* POWER-DOWN
+XMip pdb PD_HV VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter
+XMin pdb PD_HV VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter
+XMoff1 nd PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; power-down switch
+XMoff2 pg PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; power-down switch, holds pg at VSS while VREG falls
+XMoff3 pc1 pdb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; power-down switch
+
+.ends ptat
