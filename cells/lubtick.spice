@@ -1,6 +1,7 @@
 .include bias.spice
 .include regulator.spice
 .include pd_ctrl.spice
+.include ptat.spice
 .include tpc.spice
 .include replica_amp.spice
 .include osc_core.spice
@@ -13,7 +14,8 @@
 * SUPPLY AND POWER-DOWN
 xbias VDD VSS PD_HV IB_REG IB_TPC IB_REP IB_D2S IB_PD BGOOD bias
 xreg VDD VSS VBG IB_REG PD_HV BGOOD VREG regulator
-xpd VDD VSS VREG PD CLK_EN IB_PD PD_HV PD_LV POR_N POR_HV pd_ctrl
+xpd VDD VSS VREG PD CLK_EN IB_PD PD_HV PD_LV POR_N POR_HV PTAT_GOOD pd_ctrl
+xptat VDD VSS VREG PD_HV IPTAT PTAT_GOOD ptat
 
 * COMPENSATED OSCILLATOR
 xtpc VDD VSS VREG IB_TPC VCOMP tpc
@@ -44,5 +46,7 @@ Cwire_por_hv POR_HV VSS 30f
 Cwire_pd_lv PD_LV VSS 20f
 Cwire_por_n POR_N VSS 20f
 Cwire_bgood BGOOD VSS 20f
+Cwire_iptat IPTAT VSS 40f
+Cwire_ptat_good PTAT_GOOD VSS 30f
 
 .ends lubtick

@@ -1,4 +1,4 @@
-.subckt pd_ctrl VDD VSS VREG PD CLK_EN IB PD_HV PD_LV POR_N POR_HV
+.subckt pd_ctrl VDD VSS VREG PD CLK_EN IB PD_HV PD_LV POR_N POR_HV PTAT_GOOD
 
 * PD INPUT
 * long channels slow the pin's edges and keep the input stage quiet
@@ -48,12 +48,16 @@ XMA9 PD_HV pdhvb VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.6
 XMA10 PD_HV pdhvb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter
 
 * POR DELAY
-* 0.25 uA into 0.8 pF reaches the inverter threshold about 4 us after VREG is good
+* 0.25 uA into 0.8 pF reaches the inverter threshold about 4 us after both VREG and ptat are good
 XMP0 IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA diode, IB 0.8 to 1 V below VDD
 XMP1 ramp IB VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.25 uA, 1/8 of XMP0
 XCP ramp VSS cap_cmim w=23u l=23u
 XMR1 ramp PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ramp reset
 XMR2 ramp bad VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ramp reset
+* PTAT_GOOD is a VREG-level flag, so its inverse is made on VREG. While VREG is off, bad holds the ramp.
+XMQ1 ptbad PTAT_GOOD VREG VREG sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter
+XMQ2 ptbad PTAT_GOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter
+XMR3 ramp ptbad VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ramp reset until ptat is good
 XMT1 porb ramp VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long, crowbar below 1 uA on the slow ramp
 XMT2 porb ramp VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long, crowbar below 1 uA on the slow ramp
 XMT3 POR_HV porb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter
