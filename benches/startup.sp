@@ -1,4 +1,4 @@
-Lubtick startup: bias, regulator and pd_ctrl at power-up and after a short power-down
+Lubtick startup: bias, regulator, pd_ctrl and ptat at power-up and after a short power-down
 
 .param t_up={ramp_us*1u} t_pd={ramp_us*1u+20u} t_end={ramp_us*1u+45u}
 .csparam t_up={t_up}
@@ -8,6 +8,7 @@ Lubtick startup: bias, regulator and pd_ctrl at power-up and after a short power
 .include ../cells/bias.spice
 .include ../cells/regulator.spice
 .include ../cells/pd_ctrl.spice
+.include ../cells/ptat.spice
 
 * SUPPLIES AND INPUTS
 Vsup vdd_src 0 PWL(0 0 {t_up} {vdd})
@@ -23,7 +24,8 @@ Rclken clk_en 0 10k
 * BLOCKS
 xbias vdd 0 pd_hv ib_reg ib_tpc ib_rep ib_d2s ib_pd bgood bias
 xreg vdd 0 vbg ib_reg pd_hv bgood vreg regulator
-xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv pd_ctrl
+xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv ptat_good pd_ctrl
+xptat vdd 0 vreg pd_hv iptat ptat_good ptat
 
 * LOADS
 * 0.2 mA of ring, d2s and sensor current at 1.2 V
@@ -34,12 +36,25 @@ XMtpc ib_tpc_m ib_tpc_m vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps
 XMrep ib_rep ib_rep vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vd2s ib_d2s ib_d2s_m 0
 XMd2s ib_d2s_m ib_d2s_m vreg vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tpc divider tap, near 0.7 V with i_ptat
+Vptat iptat tap 0
+XRu1 vreg u1 0 rppd w=0.5u l=30u b=0
+XRu2 u1 u2 0 rppd w=0.5u l=30u b=0
+XRu3 u2 u3 0 rppd w=0.5u l=30u b=0
+XRu4 u3 u4 0 rppd w=0.5u l=30u b=0
+XRu5 u4 u5 0 rppd w=0.5u l=30u b=0
+XRu6 u5 u6 0 rppd w=0.5u l=30u b=0
+XRu7 u6 u7 0 rppd w=0.5u l=30u b=0
+XRu8 u7 tap 0 rppd w=0.5u l=30u b=0
+XRg tap 0 0 rppd w=0.5u l=300u b=0
+Ctap tap 0 40f
 * wake logic bridge inputs
 Cpor por_n 0 5f
 Cpdlv pd_lv 0 5f
 
 .control
-save v(vdd) v(vreg) v(pd) v(por_n) i(vprobe) i(vsup) i(vload) i(vd2s) v(ib_d2s)
+save v(vdd) v(vreg) v(pd) v(por_n) i(vprobe) i(vsup) i(vload) i(vd2s) v(ib_d2s) i(vptat) v(ptat_good)
++ v(xptat.pg) v(xptat.nd) v(xptat.sp) v(xptat.nc) v(xptat.weak) v(xptat.startb) v(xptat.rx)
 tran 5n $&t_end 0 20n
 let vfin = v(vdd)[length(v(vdd))-1]
 let ib = -i(vprobe)
@@ -48,8 +63,17 @@ meas tran t90 when v(vdd)=$&vfin*0.9 rise=1
 let tfin = t_pd - 1u
 meas tran ibfin find ib at=$&tfin
 meas tran vreg_peak_v max v(vreg) from=0 to=$&t_end
-let lv_vmax_v = vreg_peak_v
-echo "lv_vmax_v = $&lv_vmax_v"
+
+* LV STRESS
+* The spread of the VREG-domain nodes and VSS at each time point bounds every pair of lv terminals.
+let lvhi = 0*time
+let lvlo = 0*time
+foreach node vreg ib_d2s ptat_good xptat.pg xptat.nd xptat.sp xptat.nc xptat.weak xptat.startb xptat.rx
+  let lvhi = lvhi + (v($node) - lvhi)*(v($node) gt lvhi)
+  let lvlo = lvlo + (v($node) - lvlo)*(v($node) lt lvlo)
+end
+let lvspread = lvhi - lvlo
+meas tran lv_vmax_v max lvspread from=0 to=$&t_end
 
 * settling: the last exit from the 5% band before the power-down
 let lo = 0.95*ibfin
@@ -119,5 +143,51 @@ let tpdi = t_pd + 0.9u
 meas tran idd_pd find iown at=$&tpdi
 let idd_pd_ua = idd_pd*1e6
 echo "idd_pd_ua = $&idd_pd_ua"
+
+* PTAT SETTLING
+* the last exit from the 1% band, from VDD at 90% and from PD falling
+let ip = i(vptat)
+meas tran ipfin find ip at=$&tfin
+let plo = 0.99*ipfin
+let phi = 1.01*ipfin
+let tpset = 0
+let tpres = 0
+let k = 0
+while k < n
+  if time[k] < t_pd - 0.5u
+    if ip[k] < plo
+      let tpset = time[k]
+    end
+    if ip[k] > phi
+      let tpset = time[k]
+    end
+  end
+  if time[k] > t_pd + 1u
+    if ip[k] < plo
+      let tpres = time[k]
+    end
+    if ip[k] > phi
+      let tpres = time[k]
+    end
+  end
+  let k = k + 1
+end
+let ptat_up_us = (tpset - t90)*1e6
+if ptat_up_us < 0
+  let ptat_up_us = 0
+end
+let ptat_restart_us = (tpres - t_pd - 1u)*1e6
+echo "ptat_up_us = $&ptat_up_us"
+echo "ptat_restart_us = $&ptat_restart_us"
+let ptat_us = ptat_up_us
+if ptat_restart_us > ptat_us
+  let ptat_us = ptat_restart_us
+end
+echo "ptat_us = $&ptat_us"
+let iptat_ua = ipfin*1e6
+echo "iptat_ua = $&iptat_ua"
+meas tran tgood when v(ptat_good)=0.6 rise=1 from=$&tback to=$&t_end
+let ptat_good_us = (tgood - t_pd - 1u)*1e6
+echo "ptat_good_us = $&ptat_good_us"
 .endc
 .end

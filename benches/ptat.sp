@@ -1,0 +1,61 @@
+Lubtick ptat: i_ptat against VDD from 3.0 to 3.6 V, with the real bias, regulator and pd_ctrl
+
+.include ../cells/bias.spice
+.include ../cells/regulator.spice
+.include ../cells/pd_ctrl.spice
+.include ../cells/ptat.spice
+
+* SUPPLIES AND INPUTS
+* 3.0 V, a slow ramp to 3.6 V, then the corner's own supply
+Vsup vdd_src 0 PWL(0 0 1u 3.0 20u 3.0 30u 3.6 40u 3.6 42u {vdd} 50u {vdd})
+Rsup vdd_src vdd 1
+Csup vdd 0 10p
+Vref vbg_src 0 {vbg}
+Rref vbg_src vbg 10k
+Rpd pd 0 1k
+Rclken clk_en 0 10k
+
+* BLOCKS
+xbias vdd 0 pd_hv ib_reg ib_tpc ib_rep ib_d2s ib_pd bgood bias
+xreg vdd 0 vbg ib_reg pd_hv bgood vreg regulator
+xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv ptat_good pd_ctrl
+xptat vdd 0 vreg pd_hv iptat ptat_good ptat
+
+* LOADS
+* 0.2 mA of ring, d2s and sensor current at 1.2 V
+XRload vreg 0 0 rppd w=2u l=46u b=0
+XMtpc ib_tpc ib_tpc vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrep ib_rep ib_rep vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMd2s ib_d2s ib_d2s vreg vreg sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tpc divider tap, near 0.7 V with i_ptat
+Vptat iptat tap 0
+XRu1 vreg u1 0 rppd w=0.5u l=30u b=0
+XRu2 u1 u2 0 rppd w=0.5u l=30u b=0
+XRu3 u2 u3 0 rppd w=0.5u l=30u b=0
+XRu4 u3 u4 0 rppd w=0.5u l=30u b=0
+XRu5 u4 u5 0 rppd w=0.5u l=30u b=0
+XRu6 u5 u6 0 rppd w=0.5u l=30u b=0
+XRu7 u6 u7 0 rppd w=0.5u l=30u b=0
+XRu8 u7 tap 0 rppd w=0.5u l=30u b=0
+XRg tap 0 0 rppd w=0.5u l=300u b=0
+Ctap tap 0 40f
+Cpor por_n 0 5f
+Cpdlv pd_lv 0 5f
+
+.control
+save v(vdd) v(vreg) i(vptat)
+tran 20n 50u 0 50n
+
+meas tran i_low find i(vptat) at=19.5u
+meas tran i_high find i(vptat) at=39.5u
+meas tran i_corner find i(vptat) at=49.5u
+meas tran vreg_low_v find v(vreg) at=19.5u
+meas tran vreg_high_v find v(vreg) at=39.5u
+let iptat_ua = i_corner*1e6
+echo "iptat_ua = $&iptat_ua"
+let iptat_supply_pct = 100*abs(i_high - i_low)/i_low
+echo "iptat_supply_pct = $&iptat_supply_pct"
+let vreg_supply_mv = (vreg_high_v - vreg_low_v)*1e3
+echo "vreg_supply_mv = $&vreg_supply_mv"
+.endc
+.end
