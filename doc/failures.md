@@ -15,7 +15,7 @@ The figures in this group come from the startup and regulator loop benches at th
 - Power-down current was 23 uA, from a slowly moving detector node into an inverter. Fixed with 4 um channels in that inverter and in the POR ramp inverter.
 - ngspice stopped with "timestep too small" at PD and start-up edges. Stacks of four pull-up devices, whose midpoints swung to -3.4 V, were removed and two fast stages were added after the detector. One case still fails: the startup bench at fast_highrc with the 100 us ramp, just after PD falls. Its cause is not found, and it is listed in `signoff/pending`.
 
-## Compensated oscillator (tpc, replica_amp, osc_core)
+## Compensated oscillator (tpc, ptat, replica_amp, osc_core)
 
 The figures in this group come from the core, replica and loop benches at tt unless a corner is named.
 
@@ -26,6 +26,12 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - The loop benches read 180 degrees at DC with both injection sources active in one run, and the ring's linearised balance point coupled through a 2 Ohm VREG source. Each loop now gets its own AC run, and VREG is stiff in the AC bench.
 - After a restart from the DC balance point, some forced-VCOMP runs counted spurious zero crossings. Crossings are now counted at a differential level of +0.1 V.
 - The compensation cannot meet the untrimmed error. In bench core, the temperature bow at tt is about +6% at both -40 and 125 C, and the MOS corners give -16% (slow) to +38% (fast). The process corners need about five times the sensor's response, and at that gain the temperature error grows to tens of percent. This is the second review's case S1. A fix changes the architecture and goes through a new review, so the error goal stays open in `signoff/pending` with its figures.
+- The first ptat cut gave 1.7 uA and Delta-VGS of 105 mV at tt, and its current fell with temperature. The start-up injector was still on at cold, because the flag's pull-up (0.5/12 um, gate at VSS) outweighed the copy. Rp went from four to five rppd units, and the injector is now driven from the buffered flag, so it is fully off once the flag is up.
+- With XMn3 off, leakage through its sg13_hv cascode let nc float up to 2.76 V, across an sg13_lv device. nc is now clamped to VSS until the flag is up.
+- The output mirror moved 0.21% from 3.0 to 3.6 V at ss 125 C, because the cascode diode's body effect left the sg13_hv cascode below the copy in triode. The cascode PMOS devices now sit in their own wells.
+- With a pull-up of fixed MOS current, the flag tripped at 17 to 89% of the settled i_ptat over the corners, and at the hot corners the loop then crept to its final value over about 10 us. The pull-up is now a VREG/rppd current (40 to 75% of i_ptat by DC analysis).
+- In power-down, nd fell fast and coupled the flag node to -0.36 V through the triode flag copy, and pg followed VREG below VSS. The flag copy was made small and pg is now pulled to VSS.
+- The startup bench still stops with "timestep too small" (trouble with node vdd) in three of ten runs (tt and fast_highrc with the 100 us ramp, slow with the 1 us ramp), and the ptat bench at tt, -40 C. The old failure at fast_highrc with the 100 us ramp came at VDD near 2.04 V during the ramp, as the bias started, not after PD. The IB_D2S sink then pulls its node a millivolt below VSS, because its VREG-side load has no supply yet, and the run passes with a maximum step of 10 or 15 ns. A larger supply capacitor (30 pF) or a 10 Ohm supply moved the failure, and removing the supply capacitor did not cure it. The cause is not found.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
