@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay macro check test clean
+.PHONY: all setup tables delay compensation macro check test clean
 
 all: setup
 
@@ -23,6 +23,14 @@ delay: $(VENV)/.done
 	$(PYTHON) scripts/delay_table.py --temp 27
 	$(PYTHON) scripts/delay_table.py --temp -40
 	$(PYTHON) scripts/delay_table.py --temp 125
+
+# COMPENSATION TABLE
+# The core bench at every corner from -40 to 125 C, about 50 CPU minutes, outside CI.
+COMPENSATION_RUN := signoff sim signoff/lubtick.toml core --corner tt,slow,fast,slow_lowrc,fast_highrc --at temp=-40,-20,0,20,27,40,60,80,100,125 --out build/compensation
+
+compensation: setup
+	$(COMPENSATION_RUN)
+	$(PYTHON) scripts/compensation_table.py build/compensation/spec/core --command "$(COMPENSATION_RUN)"
 
 # MAIN JOB
 # The whole macro at typical, with every figure that the clock bench prints.

@@ -1,4 +1,5 @@
 Lubtick loops bench: regulator, TPC and replica loop gains
+.include ../cells/ptat.spice
 .include ../cells/tpc.spice
 .include ../cells/replica_amp.spice
 .include ../cells/osc_core.spice
@@ -19,14 +20,16 @@ Irep ib_rep 0 2u
 * TPC LOOP, broken at the OPA2 input
 * The input filter resistor is stretched to about 0.5 GOhm in the control section, and the
 * inductor closes the loop for the operating point.
-Xtpc vdd 0 vreg ib_tpc vcomp tpc
-Lbreak_tpc xtpc.tap xtpc.inp 1G
+Rpd_tpc pd_hv_tpc 0 10k
+Xptat vdd 0 vreg pd_hv_tpc iptat igate ptat_good ptat
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp tpc
+Lbreak_tpc iptat xtpc.inp 1G
 Cinject_tpc xtpc.inp inject_tpc 1
 Vinject_tpc inject_tpc 0 dc 0 ac {inject_tpc}
 
 * REPLICA LOOP, broken at VREP
 Xrep vdd 0 vreg ib_rep vcomp vrep_amp vcs vctrl replica_amp
-Xosc vreg 0 vcs vctrl vrep_osc outp outn osc_core
+Xosc vreg 0 vcs vctrl vrep_osc outp outn vreg osc_core
 Lbreak_replica vrep_osc vrep_amp 1G
 Cinject_replica vrep_amp inject_replica 1
 Vinject_replica inject_replica 0 dc 0 ac {inject_replica}
@@ -51,7 +54,7 @@ Cwire_reg_out reg_out 0 1p
 
 .control
 alter @n.xtpc.xrin.nr1[l] = 1
-save v(vrep_osc) v(vrep_amp) v(xtpc.tap) v(xtpc.inp) v(reg_out) v(vbg_reg)
+save v(vrep_osc) v(vrep_amp) v(iptat) v(xtpc.inp) v(reg_out) v(vbg_reg)
 ac dec 40 10 1g
 let loop = -v(vrep_osc) / v(vrep_amp)
 let loopdb = db(loop)
@@ -76,7 +79,7 @@ reset
 alter @n.xtpc.xrin.nr1[l] = 1
 alter iload_reg dc=20u
 ac dec 40 10 1g
-let loop = -v(xtpc.tap) / v(xtpc.inp)
+let loop = -v(iptat) / v(xtpc.inp)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
 meas ac tpc_ugf_hz when loopdb=0 fall=1

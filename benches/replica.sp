@@ -16,9 +16,13 @@ Irep ib_rep 0 2u
 Vcomp vcomp_src 0 {vcomp_set + vcomp_step}
 Rcomp vcomp_src vcomp 10k
 
+* RING START, as por_n releases it
+Vpor por_src 0 PWL(0 0 50n 0 51n 1.2)
+Rpor por_src por_n 1k
+
 * CORE
 Xrep vdd 0 vreg ib_rep vcomp vrep vcs vctrl replica_amp
-Xosc vreg 0 vcs vctrl vrep outp outn osc_core
+Xosc vreg 0 vcs vctrl vrep outp outn por_n osc_core
 
 * D2S INPUT LOAD
 XMlp 0 outp 0 0 sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -25,7 +25,9 @@ Rclken clk_en 0 10k
 xbias vdd 0 pd_hv ib_reg ib_tpc ib_rep ib_d2s ib_pd bgood bias
 xreg vdd 0 vbg ib_reg pd_hv bgood vreg regulator
 xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv ptat_good pd_ctrl
-xptat vdd 0 vreg pd_hv iptat ptat_good ptat
+xptat vdd 0 vreg pd_hv iptat igate ptat_good ptat
+* tpc sensor-source gate, about 120 kOhm to VREG
+XRgate vreg igate 0 rppd w=0.5u l=235u b=0
 
 * LOADS
 * 0.2 mA of ring, d2s and sensor current at 1.2 V

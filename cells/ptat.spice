@@ -1,4 +1,4 @@
-.subckt ptat VDD VSS VREG PD_HV IPTAT PTAT_GOOD
+.subckt ptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD
 
 * DELTA-VGS PAIR
 * Each group sits in its own n-well tied to its source, so the body effect does not enter Delta-VGS.
@@ -32,6 +32,11 @@ XRp5 r4 sp VSS rppd w=0.5u l=30u b=0
 XMn1 pg nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID near 7, long for matching
 XMn2 nd nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMn1
 XMn3 nc nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output copy, as XMn1
+* four copies sunk from tpc's sensor-source gate, which sits near 0.6 V like nd
+XMg1 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
+XMg2 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
+XMg3 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
+XMg4 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
 XMn4 weak nd VSS VSS sg13_lv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; flag copy, same W/L as XMn1, small so that nd does not kick weak below VSS
 
 * OUTPUT MIRROR ON VDD
@@ -55,7 +60,7 @@ XRr5 rr4 rr5 VSS rppd w=0.5u l=200u b=0
 XRr6 rr5 rr6 VSS rppd w=0.5u l=200u b=0
 XRr7 rr6 rr7 VSS rppd w=0.5u l=200u b=0
 XRr8 rr7 VSS VSS rppd w=0.5u l=200u b=0
-XMref weak rx VREG VREG sg13_lv_pmos w=1.8u l=1u ng=1 as=0.612p ad=0.612p ps=4.96u pd=4.96u  ; 0.45 of the reference
+XMref weak rx VREG VREG sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; 0.22 of the reference, so the flag trips well below the cold slow-corner i_ptat
 XMinj ninj startb VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; injector
 XMen pg pdb ninj VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; opens the injector in power-down
 XMgp PTAT_GOOD weak VREG VREG sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter, long to limit crowbar
