@@ -6,10 +6,10 @@ Lubtick ptat: i_ptat against VDD from 3.0 to 3.6 V, with the real bias, regulato
 .include ../cells/ptat.spice
 
 * SUPPLIES AND INPUTS
-* 3.0 V, a slow ramp to 3.6 V, then the corner's own supply
-Vsup vdd_src 0 PWL(0 0 1u 3.0 20u 3.0 30u 3.6 40u 3.6 42u {vdd} 50u {vdd})
-Rsup vdd_src vdd 1
-Csup vdd 0 10p
+* 3.0 V long enough for i_ptat to settle at every corner, a slow ramp to 3.6 V, then the corner's own supply
+Vsup vdd_src 0 PWL(0 0 1u 3.0 40u 3.0 50u 3.6 60u 3.6 62u {vdd} 70u {vdd})
+Rsup vdd_src vdd 10
+Csup vdd 0 1n
 Vref vbg_src 0 {vbg}
 Rref vbg_src vbg 10k
 Rpd pd 0 1k
@@ -46,13 +46,13 @@ Cpdlv pd_lv 0 5f
 
 .control
 save v(vdd) v(vreg) i(vptat)
-tran 20n 50u 0 50n
+tran 20n 70u 0 50n
 
-meas tran i_low find i(vptat) at=19.5u
-meas tran i_high find i(vptat) at=39.5u
-meas tran i_corner find i(vptat) at=49.5u
-meas tran vreg_low_v find v(vreg) at=19.5u
-meas tran vreg_high_v find v(vreg) at=39.5u
+meas tran i_low find i(vptat) at=39.5u
+meas tran i_high find i(vptat) at=59.5u
+meas tran i_corner find i(vptat) at=69.5u
+meas tran vreg_low_v find v(vreg) at=39.5u
+meas tran vreg_high_v find v(vreg) at=59.5u
 let iptat_ua = i_corner*1e6
 echo "iptat_ua = $&iptat_ua"
 let iptat_supply_pct = 100*abs(i_high - i_low)/i_low

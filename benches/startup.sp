@@ -12,9 +12,9 @@ Lubtick startup: bias, regulator, pd_ctrl and ptat at power-up and after a short
 
 * SUPPLIES AND INPUTS
 Vsup vdd_src 0 PWL(0 0 {t_up} {vdd})
-Rsup vdd_src vdd 1
-* supply pin and its decoupling
-Csup vdd 0 10p
+Rsup vdd_src vdd 10
+* supply pin resistance and on-chip decoupling; with 10 pF behind 1 Ohm ngspice stopped with "timestep too small" at VDD
+Csup vdd 0 1n
 Vref vbg_src 0 {vbg}
 Rref vbg_src vbg 10k
 Vpd pd_src 0 PWL(0 0 {t_pd} 0 {t_pd+10n} {vdd} {t_pd+1u} {vdd} {t_pd+1u+10n} 0)

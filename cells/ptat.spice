@@ -22,11 +22,11 @@ XMb15 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80
 XMb16 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
 
 * RP
-XRp1 VREG r1 VSS rppd w=0.5u l=30u b=0
-XRp2 r1 r2 VSS rppd w=0.5u l=30u b=0
-XRp3 r2 r3 VSS rppd w=0.5u l=30u b=0
-XRp4 r3 r4 VSS rppd w=0.5u l=30u b=0
-XRp5 r4 sp VSS rppd w=0.5u l=30u b=0
+XRp1 VREG r1 VSS rppd w=1u l=59.64u b=0
+XRp2 r1 r2 VSS rppd w=1u l=59.64u b=0
+XRp3 r2 r3 VSS rppd w=1u l=59.64u b=0
+XRp4 r3 r4 VSS rppd w=1u l=59.64u b=0
+XRp5 r4 sp VSS rppd w=1u l=59.64u b=0
 
 * NMOS MIRROR
 XMn1 pg nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID near 7, long for matching

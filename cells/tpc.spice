@@ -6,10 +6,10 @@ XMtail ntail IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * OPA2 INPUT PAIR AND MIRROR
 * The divider tap (IPTAT) drives the mirror side, so a rising tap raises the output gate and pulls VCOMP down.
-XMip nd inp ntail VDD sg13_hv_pmos w=20u l=15u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 300 um2, 0.26 mV of threshold sigma
-XMin ngate vtp ntail VDD sg13_hv_pmos w=20u l=15u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; matched to XMip
-XMmd nd nd VSS VSS sg13_hv_nmos w=3.6u l=16u as=1.22p ad=1.22p ps=8.08u pd=8.08u  ; 1 uA at gm/ID 6 and Vgs under 0.9 V, the pair's drain headroom
-XMmo ngate nd VSS VSS sg13_hv_nmos w=3.6u l=16u as=1.22p ad=1.22p ps=8.08u pd=8.08u  ; matched to XMmd
+XMip nd inp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 450 um2, 0.21 mV of threshold sigma
+XMin ngate vtp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
+XMmd nd nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 uA at gm/ID 6 and Vgs under 0.9 V, the pair's drain headroom, 280 um2
+XMmo ngate nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matched to XMmd
 
 XRin IPTAT inp VSS rppd w=0.5u l=20u b=0  ; 10 kOhm input filter, also the break point of the loop testbench
 
@@ -21,16 +21,16 @@ XRz ncz VCOMP VSS rppd w=0.5u l=35u b=0
 
 * FEEDBACK DIVIDER AND TEMPERATURE TERM
 * dV = VREG - VCOMP = k s + Rl IPTAT - (Rl/Rg) VREG, with k = 1 + Rl/Ru + Rl/Rg and s the sensor's Vsg.
-* Every term is a ratio of rppd of one width, so the resistor corners do not enter.
-XRu VREG IPTAT VSS rppd w=0.5u l=50.07u b=24  ; Ru, 660 kOhm
-XRl IPTAT VCOMP VSS rppd w=0.5u l=50.91u b=10  ; Rl, 295 kOhm, c = 0.92 mV/K with 0.93 uA of i_ptat
-XRg IPTAT VSS VSS rppd w=0.5u l=50u b=34  ; Rg, 923 kOhm, takes D = 0.38 V off dV
+* Every term is a ratio of 1 um wide rppd, as is ptat's Rp, so the resistor corners do not enter.
+XRu VREG IPTAT VSS rppd w=1u l=99.72u b=24  ; Ru, 660 kOhm
+XRl IPTAT VCOMP VSS rppd w=1u l=101.38u b=10  ; Rl, 295 kOhm, c = 0.92 mV/K with 0.93 uA of i_ptat
+XRg IPTAT VSS VSS rppd w=1u l=98.96u b=34  ; Rg, 923 kOhm, takes D = 0.38 V off dV
 
 * SENSOR CURRENT
 * The source gate sits a VREG fraction plus a PTAT voltage below VREG, so the source runs near threshold
 * when cold and well above it when hot. The sensor's process gain then grows with temperature.
-XRa VREG IGATE VSS rppd w=0.5u l=46.34u b=4  ; 122 kOhm
-XRb IGATE VSS VSS rppd w=0.5u l=50.07u b=24  ; 660 kOhm, so a = 0.16 and 0.36 V of PTAT drive at 27 C
+XRa VREG IGATE VSS rppd w=1u l=92.27u b=4  ; 122 kOhm
+XRb IGATE VSS VSS rppd w=1u l=99.72u b=24  ; 660 kOhm, so a = 0.16 and 0.36 V of PTAT drive at 27 C
 XMcs ns IGATE VREG VREG sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; current source
 XMmsd ns ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 1:1 mirror in strong inversion
 XMmso vtp ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; matched to XMmsd

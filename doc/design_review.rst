@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had no part in it and who got only the
 specification and the plan. Each finding below is a failing case that they worked through by hand. A
-second review of the plan added S1 to S3, and R12 was found while the wake logic was built. We keep
+second review of the plan added S1 to S3, and R12 was found while the wake logic was built. The
+compensation revision (a weak-inversion temperature term and a ring start switch) was reviewed again,
+which added T1 to T5, and F1 came from reading the first cut's waveforms. The change of the sensor
+source to a PTAT gate drive, made after the ring was measured, had its own review (C rows). We keep
 each finding with its fix and the test or run that covers it.
 
 Most findings share one cause. The frequency moves by S = 2/ov - 1/dV per volt of error in vcomp, so
@@ -24,8 +27,10 @@ every millivolt at vcomp is booked through S.
      - high
      - The sensor current is MOS-only, its Vsg a resistor-ratio fraction of VREG. The beta
        multiplier biases only amplifiers and comparators.
-     - Built in ``tpc``. The locked error goal at slow_lowrc and fast_highrc, and a clock run
-       with rppd at wcs and bcs, are later work (corners issue).
+     - Built in ``tpc`` and ``ptat``: every term of dV is a ratio of rppd of one width. The locked
+       error goal at slow_lowrc and fast_highrc, where rppd moves against the MOS corner, and the
+       compensation table at those corners (``make compensation``). A clock run at tt with rppd
+       alone at wcs and bcs was not run, because the locked corners carry no such corner.
    * - R2
      - 2 mV of OPA2 offset was booked as 0.4%, but through S it is 1.6 to 4%.
      - high
@@ -49,8 +54,9 @@ every millivolt at vcomp is booked through S.
      - Nulling df/dT at 27 C leaves a bow of 5 to 6% at 125 C.
      - medium
      - k and a are chosen together to minimise the error at -40, 27 and 125 C.
-     - Clock bench at tt at -40 and 125 C (locked ``freq_max`` and ``freq_min`` rows). The
-       model's fine temperature sweep is later work.
+     - The compensation table from -40 to 125 C in steps of about 20 K, and the clock bench at
+       -40 and 125 C at every corner (locked ``freq_max`` and ``freq_min`` rows). The model's
+       fine temperature sweep is later work.
    * - R6
      - pd_lv reaches the latch 0.1 ns before clk_osc rises and a sub-nanosecond runt reaches CLK.
      - high
@@ -95,14 +101,11 @@ every millivolt at vcomp is booked through S.
      - The MOS-only sensor current cancels Kp, so dV = A|Vtp| + B with one free setting, which
        cannot flatten both temperature and a 30 mV threshold shift.
      - high
-     - Confirmed by simulation. In forced-VCOMP runs of replica_amp and osc_core at 27 C, the
-       ring needs VCOMP shifts of -68 mV (ss) and +77 mV (ff), while tpc gives -14 and +16 mV
-       (bench ``core``). The best setting found leaves a
-       bow of about 6% at tt and -16% to +38% over the MOS corners. The fix adds a
-       process-independent term to dV, which changes the architecture and needs a new review
-       first. Until then the error goal stays open.
-     - Bench ``core`` at the MOS corners and at -40 and 125 C, the clock bench at every corner,
-       and the locked ``freq_error_pct`` goal (pending).
+     - Confirmed by simulation in the first cut (bench ``core``: the ring needs vcomp shifts of
+       -68 mV at ss and +77 mV at ff, the first tpc gave -14 and +16 mV). Fixed by the
+       temperature term of T1 and the sensor source of C0: dV = k' s + Rl i_ptat - (Rl/Rg) VREG.
+     - The compensation table (``make compensation``, doc ``compensation.md``), the clock bench
+       at every corner and the locked ``freq_error_pct`` goal.
    * - S2
      - CLK is unguarded while VREG rises, and a latch that powers up at 1 can pass a runt.
      - high
@@ -119,3 +122,56 @@ every millivolt at vcomp is booked through S.
      - Bench ``startup`` (restart 1 us after PD rises from the running supply: restart_por_us),
        the locked ``ready_time`` row. READY after short and long power-downs of the whole macro
        belongs to the pulses bench (pending).
+   * - T1
+     - The kit draws every npn13G2 saturation current with a 10% sigma, so an HBT Delta-VBE
+       carries 8 to 11% of frequency mismatch through the gain into dV.
+     - high
+     - The temperature term is a Delta-VGS of sg13_lv PMOS in deep weak inversion (``ptat``,
+       2 against 16 units of 40/4 um) over an rppd Rp, with strong-inversion mirrors only.
+     - The locked ``freq_sigma`` row (bench ``spread``). The spread run that holds mismatch off
+       one block at a time was run on the core bench only (``doc/failures.md``).
+   * - T2
+     - A linear temperature term cannot remove the bow, and the fast corner then reaches 8.5%.
+     - high
+     - The ring was measured first (bench ``core`` searches the vcomp for 8.000 MHz). The bow
+       and a process-dependent temperature slope both remained after fitting G, c and D, so the
+       sensor source was changed (C0). The fitted bow at tt stays within 2%, so no piecewise
+       term is built.
+     - The compensation table (``make compensation``) and the locked error goal.
+   * - T3
+     - An HBT collector on VDD moved i_ptat by 1.4% from 3.0 to 3.6 V.
+     - high
+     - ``ptat`` runs from VREG, and its output mirror on VDD is cascoded.
+     - Row ``iptat_supply`` (bench ``ptat``, VDD moved from 3.0 to 3.6 V in one run, at -40 and
+       125 C).
+   * - T4
+     - The clock bench with two wakes cannot fit 5 CPU minutes a run, so CI would take 30 to
+       36 minutes.
+     - medium
+     - The clock bench runs one wake and ends with PD rising in a high phase. The PD pulses and
+       PD in a low phase moved to the pulses bench.
+     - The run times in the README, and the CI time of the run that it names.
+   * - T5
+     - The ptat cell has a stable zero-current state, with no start-up figure.
+     - medium
+     - A start-up injector runs until ptat_good, and ptat_good joins VREG-good in starting the
+       por_n delay.
+     - Row ``ptat_startup`` (bench ``startup``, both ramps and the restart).
+   * - F1
+     - At tt, 27 C and 3.0 V the first cut's ring rested at its balanced DC point, with clk_osc
+       stuck high and READY never rising.
+     - high
+     - A start switch holds stage 1's positive output at VREG until por_n rises, with a matched
+       switch that is never on at the negative output.
+     - Row ``ring_start`` (clock bench at tt, 27 C, 3.0 V) and the clock bench at every corner.
+   * - C0
+     - Measured on the ring, the needed vcomp bends by about 5e-6 V/K2 and its temperature slope
+       depends on the MOS corner (+0.09 mV/K at ss, +0.21 at tt, +0.32 at ff), while the plan's
+       threshold sensor has one slope at every corner. A fit of G, c and D leaves 7.2% with no
+       cmim spread and 8.2% with it.
+     - high
+     - The sensor source's gate is a VREG fraction plus a PTAT voltage (four copies of i_ptat
+       into rppd), and the sensor runs in weak inversion, so its process gain grows with
+       temperature. The cmim share is 10% of each output. This changed the architecture and had
+       its own review (C rows).
+     - The compensation table and the locked error goal.

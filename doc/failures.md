@@ -31,6 +31,11 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - The output mirror moved 0.21% from 3.0 to 3.6 V at ss 125 C, because the cascode diode's body effect left the sg13_hv cascode below the copy in triode. The cascode PMOS devices now sit in their own wells.
 - With a pull-up of fixed MOS current, the flag tripped at 17 to 89% of the settled i_ptat over the corners, and at the hot corners the loop then crept to its final value over about 10 us. The pull-up is now a VREG/rppd current (40 to 75% of i_ptat by DC analysis).
 - In power-down, nd fell fast and coupled the flag node to -0.36 V through the triode flag copy, and pg followed VREG below VSS. The flag copy was made small and pg is now pulled to VSS.
+- The plan's threshold sensor with a linear temperature term could not hold the corners. Measured on the ring (bench core, vcomp forced, searched for 8.000 MHz), the needed vcomp bends by about 5e-6 V/K2 at every corner, and its temperature slope is +0.09 mV/K at ss, +0.21 at tt and +0.32 at ff, while the sensor's own slope is the same at every corner. Fits of G, c and D over 32 sensor sizings left 6.7 to 8.8%. The sensor source now takes a PTAT voltage on its gate and the sensor runs in weak inversion, so the sensor's process gain grows with temperature (review row C0). The same fit then leaves about 3%.
+- Tails of 12/24 um (gm/ID about 5.5) raised the ring's slope S from 3.9 to 5.5 per volt and lowered the frequency, because they left saturation while both inputs of a stage sat near mid-swing. The tails are now 32/8 um at gm/ID about 7.6, which keeps S at 3.9 with 256 um2 each.
+- The ring and replica alone (bench replica, 20 mismatch samples) had 1.28% sigma, 1.14% of it from the 16/1 um tails. With 32/8 um tails, OPA1 at 300 um2 inputs and 2.6/4 um loads it is 0.73% over 10 samples (tails 0.58%, loads 0.24%, OPA1 0.21%, each block alone with the others' mismatch held off).
+- The 200/1 um sensor drawn with ng=10 sat at 0.26 V of Vsg instead of 0.50 V at the same current, in the kit's model as simulated here. The sensor is drawn as one finger, which matches the sizing runs.
+- ptat_good chattered at slow, -40 C: the settled i_ptat sat at the flag's trip point, so the injector turned on and off and i_ptat spiked to 6.8 uA, which railed vcomp to 0 V on the core bench and kept por_n low in the startup bench. The flag's reference copy was halved (0.22 of the reference current), so it trips well below the cold slow-corner i_ptat.
 - The startup bench still stops with "timestep too small" (trouble with node vdd) in three of ten runs (tt and fast_highrc with the 100 us ramp, slow with the 1 us ramp), and the ptat bench at tt, -40 C. The old failure at fast_highrc with the 100 us ramp came at VDD near 2.04 V during the ramp, as the bias started, not after PD. The IB_D2S sink then pulls its node a millivolt below VSS, because its VREG-side load has no supply yet, and the run passes with a maximum step of 10 or 15 ns. A larger supply capacitor (30 pF) or a 10 Ohm supply moved the failure, and removing the supply capacitor did not cure it. The cause is not found.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
