@@ -10,6 +10,7 @@ SETTLED_PERIODS = 16
 EXPECTED_COUNT = 64
 MIN_HIGH_SHARE = 0.45
 RAIL_MARGIN = 0.3
+PULSES_MIN_PERIODS = 6
 
 
 class MeasureError(Exception):
@@ -90,38 +91,48 @@ def worst(values, reference):
     return key, values[key]
 
 
-# CLOCK FIGURES
-def clock_figures(traces, rails=()):
-    time, clk, ready = traces["time"], traces["v(clk)"], traces["v(ready)"]
-    pd, clk_osc, por_n = traces["v(pd)"], traces["v(xdut.clk_osc)"], traces["v(xdut.por_n)"]
-    supply_current = -traces["i(vdd)"]
+# PIN EVENTS
+def pin_events(traces):
+    """Edge times of the pins and of the wake signals, shared by the clock and pulses figures."""
+    time, pd = traces["time"], traces["v(pd)"]
     half = CORE_VOLTS / 2
     pd_half = 0.5 * float(np.max(pd))
     if pd_half < 1.0:
         raise MeasureError("PD never reaches a VDD level")
-
-    pd_falls = crossings(time, pd, pd_half, rising=False)
-    pd_rises = crossings(time, pd, pd_half, rising=True)
-    if len(pd_falls) == 0:
+    events = {
+        "pd_half": pd_half,
+        "pd_falls": crossings(time, pd, pd_half, rising=False),
+        "pd_rises": crossings(time, pd, pd_half, rising=True),
+        "clk_rises": crossings(time, traces["v(clk)"], half, rising=True),
+        "clk_falls": crossings(time, traces["v(clk)"], half, rising=False),
+        "ready_rises": crossings(time, traces["v(ready)"], half, rising=True),
+        "osc_rises": crossings(time, traces["v(xdut.clk_osc)"], half, rising=True),
+        "por_rises": crossings(time, traces["v(xdut.por_n)"], half, rising=True),
+    }
+    if len(events["pd_falls"]) == 0:
         raise MeasureError("PD never falls, so there is no wake-up to measure")
-    clk_rises = crossings(time, clk, half, rising=True)
-    clk_falls = crossings(time, clk, half, rising=False)
-    ready_rises = crossings(time, ready, half, rising=True)
-    osc_rises = crossings(time, clk_osc, half, rising=True)
-    por_rises = crossings(time, por_n, half, rising=True)
-    violations = 0
-    notes = []
+    return events
 
-    # WAKES
-    wakes = []
-    for fall in pd_falls:
+
+def wake_records(traces, events):
+    """One record for each PD fall: its end, READY's rise and the clk_osc cycles counted before it."""
+    time, por_n, ready = traces["time"], traces["v(xdut.por_n)"], traces["v(ready)"]
+    half = CORE_VOLTS / 2
+    pd_rises, ready_rises = events["pd_rises"], events["ready_rises"]
+    por_rises, osc_rises = events["por_rises"], events["osc_rises"]
+    wakes, violations, notes = [], 0, []
+    for fall in events["pd_falls"]:
         later_rise = pd_rises[pd_rises > fall]
         end = later_rise[0] if len(later_rise) else time[-1]
         ready_edge = ready_rises[(ready_rises > fall) & (ready_rises < end)]
         if len(ready_edge) == 0:
             violations += 1
-            notes.append(f"READY never rises after PD falls at {fall * 1e6:.3f} us")
-            wakes.append({"fall": fall, "end": end, "ready": None})
+            if value_at(time, ready, fall) > half and np.all(ready[(time > fall) & (time < end)] > half):
+                notes.append(f"READY stays high through the PD pulse that ends at {fall * 1e6:.3f} us, "
+                             "so the count was not cleared")
+            else:
+                notes.append(f"READY never rises after PD falls at {fall * 1e6:.3f} us")
+            wakes.append({"fall": fall, "end": end, "ready": None, "count": None, "start": None})
             continue
         # The count starts when its clear is released: at por_n rising, or at PD falling where the
         # analog kept running through a short PD pulse and por_n stayed high.
@@ -141,6 +152,45 @@ def clock_figures(traces, rails=()):
                 violations += 1
                 notes.append(f"{count} clk_osc cycles from the count's release to READY, not {EXPECTED_COUNT}")
         wakes.append({"fall": fall, "end": end, "ready": ready_edge[0], "count": count, "start": start})
+    return wakes, violations, notes
+
+
+def invariant_violations(traces, events, period):
+    """Breaches of the CLK and READY invariants over the whole run, against the settled period."""
+    time, clk, ready, pd = traces["time"], traces["v(clk)"], traces["v(ready)"], traces["v(pd)"]
+    half = CORE_VOLTS / 2
+    clk_rises, clk_falls = events["clk_rises"], events["clk_falls"]
+    violations, notes = 0, []
+    for rise in clk_rises:
+        if value_at(time, pd, rise) > events["pd_half"] or value_at(time, ready, rise) < half:
+            violations += 1
+            notes.append(f"CLK rises at {rise * 1e6:.4f} us while PD is high or READY is low")
+    high_while_not_ready = (clk > half) & (ready < half)
+    episodes = int(np.count_nonzero(high_while_not_ready[1:] & ~high_while_not_ready[:-1]) + high_while_not_ready[0])
+    if episodes:
+        violations += episodes
+        notes.append(f"CLK high while READY low {episodes} times")
+    for rise in clk_rises:
+        after = clk_falls[clk_falls > rise]
+        width = (after[0] if len(after) else time[-1]) - rise
+        if width < MIN_HIGH_SHARE * period:
+            violations += 1
+            notes.append(f"CLK high phase of {width * 1e9:.2f} ns at {rise * 1e6:.4f} us")
+    short_edges = runts(time, clk, 0.1 * CORE_VOLTS, 0.9 * CORE_VOLTS)
+    if short_edges:
+        violations += short_edges
+        notes.append(f"{short_edges} CLK edges that do not cross 10% and 90% of {CORE_VOLTS} V")
+    return violations, notes
+
+
+# CLOCK FIGURES
+def clock_figures(traces, rails=()):
+    time = traces["time"]
+    supply_current = -traces["i(vdd)"]
+    events = pin_events(traces)
+    clk_rises, clk_falls, osc_rises = events["clk_rises"], events["clk_falls"], events["osc_rises"]
+    pd_falls = events["pd_falls"]
+    wakes, violations, notes = wake_records(traces, events)
 
     # SETTLED CLOCK
     first = next((wake for wake in wakes if wake["ready"] is not None), None)
@@ -166,25 +216,9 @@ def clock_figures(traces, rails=()):
     ready_error = 100.0 * max(errors) if errors else math.nan
 
     # INVARIANTS
-    for rise in clk_rises:
-        if value_at(time, pd, rise) > pd_half or value_at(time, ready, rise) < half:
-            violations += 1
-            notes.append(f"CLK rises at {rise * 1e6:.4f} us while PD is high or READY is low")
-    high_while_not_ready = (clk > half) & (ready < half)
-    episodes = int(np.count_nonzero(high_while_not_ready[1:] & ~high_while_not_ready[:-1]) + high_while_not_ready[0])
-    if episodes:
-        violations += episodes
-        notes.append(f"CLK high while READY low {episodes} times")
-    for rise in clk_rises:
-        after = clk_falls[clk_falls > rise]
-        width = (after[0] if len(after) else time[-1]) - rise
-        if width < MIN_HIGH_SHARE * period:
-            violations += 1
-            notes.append(f"CLK high phase of {width * 1e9:.2f} ns at {rise * 1e6:.4f} us")
-    short_edges = runts(time, clk, 0.1 * CORE_VOLTS, 0.9 * CORE_VOLTS)
-    if short_edges:
-        violations += short_edges
-        notes.append(f"{short_edges} CLK edges that do not cross 10% and 90% of {CORE_VOLTS} V")
+    breaches, breach_notes = invariant_violations(traces, events, period)
+    violations += breaches
+    notes += breach_notes
 
     # REVIEW FIGURES
     rail_cycles = 0
@@ -223,6 +257,49 @@ def clock_figures(traces, rails=()):
     return figures, notes
 
 
+# PULSES FIGURES
+def pulses_figures(traces):
+    """Violations over a run of several wakes, with each wake's count and READY time.
+
+    The settled period for the short-phase rule is the median CLK period over every gated stretch,
+    because no single wake runs long enough for a settled window.
+    """
+    events = pin_events(traces)
+    clk_rises = events["clk_rises"]
+    wakes, violations, notes = wake_records(traces, events)
+
+    steps = []
+    for wake in wakes:
+        if wake["ready"] is not None:
+            steps += list(np.diff(clk_rises[(clk_rises > wake["ready"]) & (clk_rises < wake["end"])]))
+    if len(steps) < PULSES_MIN_PERIODS:
+        raise MeasureError(f"only {len(steps)} CLK periods after READY over the run, fewer than {PULSES_MIN_PERIODS}")
+    period = float(np.median(steps))
+    breaches, breach_notes = invariant_violations(traces, events, period)
+    violations += breaches
+    notes += breach_notes
+
+    figures = {"violations": violations, "wakes": len(wakes), "freq_mhz": 1e-6 / period}
+    ready_times = {}
+    time, pd_rises = traces["time"], events["pd_rises"]
+    for index, wake in enumerate(wakes, start=1):
+        if wake["count"] is not None:
+            figures[f"wake{index}_cycles"] = wake["count"]
+        if "v(xdut.vreg)" in traces:
+            earlier = pd_rises[pd_rises < wake["fall"]]
+            down = (time >= (earlier[-1] if len(earlier) else time[0])) & (time <= wake["fall"])
+            figures[f"vreg_min_wake{index}_v"] = float(np.min(traces["v(xdut.vreg)"][down]))
+        if wake["ready"] is not None:
+            ready_times[f"wake{index}"] = wake["ready"] - wake["fall"]
+            figures[f"ready_wake{index}_us"] = ready_times[f"wake{index}"] * 1e6
+    # A wake without READY leaves the worst READY time unknown, so ready_us is not printed.
+    if len(ready_times) == len(wakes):
+        figures["ready_us"] = worst(ready_times, 0.0)[1] * 1e6
+    else:
+        notes.append("ready_us is not given, because READY did not return after every PD fall")
+    return figures, notes
+
+
 def spread_figures(traces):
     """The oscillator frequency of one mismatch sample, over the last periods after por_n rose."""
     time, clk_osc, por_n = traces["time"], traces["v(xdut.clk_osc)"], traces["v(xdut.por_n)"]
@@ -240,11 +317,12 @@ def spread_figures(traces):
 
 # COMMAND LINE
 CLOCK_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)", "i(vdd)"]
+PULSES_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print Lubtick's clock figures from an ngspice raw file.")
-    parser.add_argument("kind", choices=["clock", "spread"])
+    parser.add_argument("kind", choices=["clock", "pulses", "spread"])
     parser.add_argument("raw", help="raw file written by the bench")
     parser.add_argument("--rail", action="append", default=[], metavar="TRACE:TOP",
                         help="an amplifier output whose cycles near a rail (0 or TOP volts) are counted")
@@ -255,6 +333,8 @@ def main(argv=None):
             rails = [(name, float(top)) for name, top in (item.rsplit(":", 1) for item in args.rail)]
             traces = read_raw(args.raw, CLOCK_TRACES + [name for name, _ in rails] + args.trace)
             figures, notes = clock_figures(traces, rails)
+        elif args.kind == "pulses":
+            figures, notes = pulses_figures(read_raw(args.raw, PULSES_TRACES + args.trace))
         else:
             figures, notes = spread_figures(read_raw(args.raw, ["v(xdut.clk_osc)", "v(xdut.por_n)"]))
     except MeasureError as error:

@@ -109,3 +109,88 @@ def test_garbled_samples_fail(clean_raw, tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such raw file"):
         measure.read_raw(tmp_path / "absent.raw", measure.CLOCK_TRACES)
+
+
+# PULSES BENCH
+def synthetic_pulses_raw(folder, **params):
+    """Run the synthetic pulses deck with some parameters changed and return its raw file."""
+    deck = (CASES / "synthetic_pulses.sp").read_text()
+    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
+    deck = deck.replace(".control", changes + ".control", 1)
+    (folder / "synthetic_pulses.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "synthetic_pulses.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "pulses.raw"
+
+
+def pulses_of(raw):
+    return measure.pulses_figures(measure.read_raw(raw, measure.PULSES_TRACES + ["v(xdut.vreg)"]))
+
+
+@pytest.fixture(scope="module")
+def pulses_raw(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    return synthetic_pulses_raw(tmp_path_factory.mktemp("pulses"))
+
+
+def test_pulses_known_answer(pulses_raw):
+    figures, notes = pulses_of(pulses_raw)
+    assert notes == []
+    assert figures["violations"] == 0
+    assert figures["wakes"] == 3
+    assert figures["freq_mhz"] == pytest.approx(8.0, rel=1e-3)
+    assert [figures[f"wake{index}_cycles"] for index in (1, 2, 3)] == [64, 64, 64]
+    assert figures["ready_wake1_us"] == pytest.approx(9.068, abs=0.005)
+    assert figures["ready_wake2_us"] == pytest.approx(8.008, abs=0.005)
+    assert figures["ready_wake3_us"] == pytest.approx(11.778, abs=0.005)
+    assert figures["vreg_min_wake2_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["vreg_min_wake3_v"] == pytest.approx(0.05, abs=0.01)
+
+
+@pytest.mark.parametrize("m1, m3, slowest, ready", [(24, 30, "wake3", 11.778), (40, 16, "wake1", 11.068)])
+def test_pulses_worst_ready_in_either_order(tmp_path, m1, m3, slowest, ready):
+    figures, _ = pulses_of(synthetic_pulses_raw(tmp_path, m1=m1, m3=m3))
+    assert figures["ready_us"] == pytest.approx(ready, abs=0.005)
+    assert figures[f"ready_{slowest}_us"] == figures["ready_us"]
+    assert figures["violations"] == 0
+
+
+def test_pulses_short_count_is_a_violation(tmp_path):
+    figures, notes = pulses_of(synthetic_pulses_raw(tmp_path, early2=1))
+    assert figures["wake2_cycles"] == 63
+    assert figures["violations"] == 1
+    assert any("63 clk_osc cycles" in note for note in notes)
+
+
+def test_pulses_ready_that_never_clears_fails(tmp_path):
+    figures, notes = pulses_of(synthetic_pulses_raw(tmp_path, clears=0))
+    assert figures["violations"] >= 1
+    assert any("stays high" in note for note in notes)
+    assert "ready_us" not in figures
+    assert "wake2_cycles" not in figures
+
+
+def test_pulses_swapped_clock_edges_are_caught(tmp_path):
+    figures, notes = pulses_of(synthetic_pulses_raw(tmp_path, clk_low=1.2, clk_high=0))
+    assert figures["violations"] > 0
+    assert any("READY is low" in note or "READY low" in note for note in notes)
+
+
+def test_pulses_missing_trace_fails(clean_raw):
+    with pytest.raises(measure.MeasureError, match="no trace"):
+        measure.read_raw(clean_raw, measure.PULSES_TRACES + ["v(xdut.vreg)"])
+
+
+def test_pulses_truncated_raw_fails(pulses_raw, tmp_path):
+    data = pulses_raw.read_bytes()
+    cut = tmp_path / "truncated.raw"
+    cut.write_bytes(data[: len(data) // 3])
+    assert measure.main(["pulses", str(cut)]) == 1
+
+
+def test_pulses_without_clock_cycles_fail(pulses_raw):
+    traces = measure.read_raw(pulses_raw, measure.PULSES_TRACES)
+    traces["v(clk)"] = traces["v(clk)"] * 0
+    with pytest.raises(measure.MeasureError, match="CLK periods"):
+        measure.pulses_figures(traces)
