@@ -1,15 +1,46 @@
-Lubtick clock bench: power-down current, wake-up, settled clock, PD across the clock phases
+Lubtick clock bench: power-down current, one wake-up, settled clock, PD rising in a high phase
 .include ../cells/lubtick.spice
 .include macro_fixture.inc
 
 .param tpd=3u
 
+* PD STIMULUS
+* PD is high until tpd. A ripple counter of CLK rises, cleared while READY is low, arms the sequencer
+* after 18 cycles, which the 16-period settled window needs with one to spare. PD then rises 10 ns into
+* the next high phase and stays high. The run stops 200 ns after the next CLK fall, so CLK must stay
+* low for one and a half periods.
+Vfirst first 0 pwl(0 1.2 {tpd} 1.2 {tpd + 1n} 0)
+Aseq_in [clk ready first] [clk_d ready_d first_d] seq_adc
+Aready_n ready_d ready_n seq_inverter
+Aclk_n clk_d clk_n seq_inverter
+Acount0 count0_n clk_d NULL ready_n count0 count0_n seq_flop
+Acount1 count1_n count0_n NULL ready_n count1 count1_n seq_flop
+Acount2 count2_n count1_n NULL ready_n count2 count2_n seq_flop
+Acount3 count3_n count2_n NULL ready_n count3 count3_n seq_flop
+Acount4 count4_n count3_n NULL ready_n count4 count4_n seq_flop
+Aarmed [count4 count1] armed seq_and
+
+Ahold [armed hit] go seq_or
+Ahit go clk_d NULL NULL hit hit_n seq_flop
+Apulse hit pulse seq_delay10
+Aclosed pulse clk_n NULL NULL closed closed_n seq_flop
+Afinish closed finish seq_delay200
+
+Arequest [first_d pulse] request seq_or
+Aseq_out [request finish] [request_a finish_a] seq_dac
+
+.model seq_delay10 d_buffer rise_delay=10n fall_delay=10n
+.model seq_delay200 d_buffer rise_delay=200n fall_delay=200n
+
 * The sequencer ends the run. The 80 us limit is reached only if READY never returns.
+* ngspice lowers trtol to 1 when XSPICE devices are present, which costs the ring about 400 points a
+* cycle. trtol 3 with a 1 ns step limit moves the frequency by less than 0.1% against a finer step.
 .control
 set filetype=binary
+set xtrtol=3
 save v(clk) v(ready) v(pd) v(finish_a) i(vdd) v(xdut.clk_osc) v(xdut.por_n) v(xdut.vreg) v(xdut.vcs) v(xdut.xtpc.ngate)
 stop when v(finish_a) > 0.5
-tran 0.5n 80u 0 10n
+tran 0.5n 80u 0 1n
 write clock.raw
 .endc
 .end

@@ -4,6 +4,9 @@ Lubtick spread bench: settled oscillator frequency of one mismatch sample
 
 .param tpd=3u
 
+* PD STIMULUS
+Vrequest request_a 0 pwl(0 1 {tpd} 1 {tpd + 1n} 0)
+
 * STOP COUNTER
 * The run stops 24 clk_osc cycles after por_n rises, by which time both loops have settled.
 Aspread_in [xdut.clk_osc xdut.por_n] [osc_d por_d] seq_adc
