@@ -35,7 +35,7 @@ def main():
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V (PD scaled to 1.2 V)")
     whole.legend(loc="upper left", fontsize=8)
-    whole.set_title(args.title or "Power-up with PD high, wake-up, PD pulse and recount")
+    whole.set_title(args.title or "Power-up with PD high, wake-up and PD rising in a high phase")
 
     window = (time > event - 0.2) & (time < event + 0.35)
     for name, label in [("v(clk)", "CLK"), ("v(ready)", "READY"), ("v(pd)", "PD")]:
