@@ -43,8 +43,9 @@ every millivolt at vcomp is booked through S.
      - PD rises 10 ns after a CLK rise and READY falls while CLK stays high for another 52 ns.
      - high
      - READY is gated by the clock gate, and the violation count follows the plan's definition.
-     - Locked ``function_typ`` and ``function`` rows. The clock bench raises PD 10 ns into a high
-       phase and again in the middle of a low phase.
+     - Locked ``function_typ`` and ``function`` rows, where the clock bench raises PD 10 ns into a
+       high phase. Row ``pulses_function`` (bench ``pulses``) raises PD 30 ns after a CLK fall, in
+       the low phase.
    * - R5
      - Nulling df/dT at 27 C leaves a bow of 5 to 6% at 125 C.
      - medium
@@ -63,7 +64,10 @@ every millivolt at vcomp is booked through S.
      - high
      - The count and ready clear asynchronously while pd_lv is high, and pd_hv holds until VREG
        is below the POR threshold.
-     - Built in ``rtl/lubtick_wake.sv`` and ``pd_ctrl``. The pulses bench is later work (pending).
+     - Built in ``rtl/lubtick_wake.sv`` and ``pd_ctrl``. Rows ``pulses_function`` and
+       ``pulses_ready`` (bench ``pulses``) at slow and fast, with PD pulses of 10 and 20 ns in a
+       high phase and a count of 64 after each. PD pulses of 2 ns to 3 us at slow and fast in the
+       pulse-width sweep (``make pulse-sweep``), outside CI.
    * - R8
      - VDD ramps to 3.6 V in 1 us with PD low and VREG follows VDD.
      - high
@@ -114,8 +118,9 @@ every millivolt at vcomp is booked through S.
      - Nothing discharges VREG, so a restart after a short power-down waits for leakage, and
        only the first wake is timed.
      - high
-     - An sg13_hv NMOS driven by pd_hv discharges VREG. The clock bench times every wake and
-       reports the worst, and its second wake follows a 10 ns PD pulse with the analog running.
+     - An sg13_hv NMOS driven by pd_hv discharges VREG. The pulses bench times every wake and
+       reports the worst.
      - Bench ``startup`` (restart 1 us after PD rises from the running supply: restart_por_us),
-       the locked ``ready_time`` row. READY after short and long power-downs of the whole macro
-       belongs to the pulses bench (pending).
+       the locked ``ready_time`` row, and row ``pulses_ready`` (bench ``pulses``), which times
+       READY after PD pulses and after a 1 us power-down of the running macro and prints the
+       lowest VREG while PD is high.
