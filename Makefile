@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay macro check test clean
+.PHONY: all setup tables delay macro pulse-sweep check test clean
 
 all: setup
 
@@ -28,6 +28,11 @@ delay: $(VENV)/.done
 # The whole macro at typical, with every figure that the clock bench prints.
 macro: setup
 	signoff sim signoff/lubtick.toml clock --corner tt
+
+# PD pulse widths of 2 ns to 3 us at slow and fast, outside CI (about 90 CPU minutes on two cores).
+# The results, failures included, go into doc/pulse_sweep.md.
+pulse-sweep: $(VENV)/.done cosim
+	$(PYTHON) scripts/pulse_sweep.py
 
 # TESTS AND SIGN-OFF
 test: $(VENV)/.done

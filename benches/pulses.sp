@@ -3,14 +3,14 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 .include macro_fixture.inc
 
 .param tpd=3u
-.param pulse_ns=20
+.param pulse_width=20n
 .param sweep=0
 
 * PD STIMULUS
 * PD is high until tpd. A ripple counter of CLK rises, cleared while READY is low, arms the next stage
 * 4 cycles after each READY. The stages are, in order:
 *   1. a 10 ns pulse, 10 ns into a high phase
-*   2. a pulse of pulse_ns, 10 ns into a high phase
+*   2. a pulse of pulse_width, 10 ns into a high phase
 *   3. a 1 us power-down, rising 30 ns after a CLK fall
 *   4. PD rising 30 ns after a CLK fall and staying high, with the run stopped 400 ns later
 * Stages 3 and 4 are timed from a CLK fall so that PD rises in the low phase at every corner. They are
@@ -18,8 +18,8 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 * has fallen and cleared the counter.
 * With sweep=1 only stages 2 and 4 run, for the pulse-width sweep.
 Vfirst first 0 pwl(0 1.2 {tpd} 1.2 {tpd + 1n} 0)
-Vsweep sweep 0 {1.2 * sweep}
-Aseq_in [clk ready first sweep] [clk_d ready_d first_d sweep_d] seq_adc
+Vsweep sweep_in 0 {sweep}
+Aseq_in [clk ready first sweep_in] [clk_d ready_d first_d sweep_d] seq_adc
 Asweep_n sweep_d sweep_n seq_inverter
 Aready_n ready_d ready_n seq_inverter
 Aclk_n clk_d clk_n seq_inverter
@@ -43,7 +43,7 @@ Aafter1 [done1 sweep_d] after1 seq_or
 Ago2 [armed after1 done2_n] go2 seq_and
 Ahit2 go2 clk_d NULL NULL hit2 hit2_n seq_flop
 Aearly2 hit2 early2 seq_delay10
-Alate2 hit2 late2 seq_delay_width
+Alate2 early2 late2 seq_delay_width
 Alate2_n late2 late2_n seq_inverter
 Apulse2 [early2 late2_n] pulse2 seq_and
 Adone2 one late2 NULL NULL done2 done2_n seq_flop
@@ -76,7 +76,7 @@ Aseq_out [request finish] [request_a finish_a] seq_dac
 .model seq_delay10 d_buffer rise_delay=10n fall_delay=10n
 .model seq_delay20 d_buffer rise_delay=20n fall_delay=20n
 .model seq_delay30 d_buffer rise_delay=30n fall_delay=30n
-.model seq_delay_width d_buffer rise_delay={10n + pulse_ns * 1n} fall_delay={10n + pulse_ns * 1n}
+.model seq_delay_width d_buffer rise_delay={pulse_width} fall_delay={pulse_width}
 .model seq_delay1030 d_buffer rise_delay=1030n fall_delay=1030n
 .model seq_delay400 d_buffer rise_delay=400n fall_delay=400n
 
