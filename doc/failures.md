@@ -42,5 +42,21 @@ The figures in this group come from the d2s and wake benches at the corner named
 - A default `.param vdd=...` in a deck comes after the corner's own parameters, and ngspice keeps the last definition, so a corner's supply was overridden. No deck sets vdd.
 - The clock bench drove CLK from the load buffer's output, because the kit's sg13g2_buf_2 takes its ports as X A VDD VSS. The buffer instances now follow that order.
 - The first clock bench did not finish in 10 minutes. Its PD stimulus was built from behavioural sources with hard steps, which ngspice followed with tiny steps and a "timestep too small" at a larger maximum step. The stimulus is now event-driven logic with 1 ns bridge edges, and the run stops on the sequencer's own finish signal after a count of cycles.
-- The clock bench still takes 8.5 minutes at tt against a 2 minute target. Device evaluation takes 87% of the run (ngspice's own counters), the ring needs about 400 time points a cycle, and the wake-up alone is about 17 us of simulated time. A looser reltol of 1e-3 stopped with "timestep too small", and the KLU solver and a larger maximum step changed the time by less than 25%. The sequence was shortened instead: the first PD pulse is 10 ns long, so the analog keeps running and only the count restarts.
+- The clock bench took 8.5 minutes at tt against a 2 minute target. Device evaluation takes 87% of the run (ngspice's own counters), the ring needs about 400 time points a cycle, and the wake-up alone is about 17 us of simulated time. A looser reltol of 1e-3 stopped with "timestep too small", and the KLU solver and a larger maximum step changed the time by less than 25%. The first fix shortened the first PD pulse to 10 ns, so the analog kept running and only the count restarted, which left the run at 8.6 minutes with two wakes. The bench now runs one wake and moves the PD pulses to the pulses bench, which gave 5.0 minutes with the same figures. The 400 points a cycle come from ngspice itself, which lowers trtol from 7 to 1 whenever XSPICE devices are present (the log line "Reducing trtol to 1"). The control variable xtrtol sets it back. At trtol 7 with the old 10 ns step limit the ring stalled and READY never rose, so the step limit is now 1 ns. The runs below are the one-wake bench at tt, 3.3 V, 27 C on one thread, against a finer run at 690 points a cycle. The bench keeps trtol 3, because trtol 7 leaves less than a quarter of the 0.1% margin. The 1 ns limit also costs about 1000 points a microsecond while the ring is off, which is a fifth of the run. We did not go down to the planned 100 to 150 points a cycle, because 230 points a cycle already move the frequency by 0.08%.
+
+  | Step control | CPU time | Points a cycle | freq_mhz | Against the finer run |
+  |---|---|---|---|---|
+  | trtol 1 (forced), 10 ns limit, two wakes (old bench) | 8.6 min | 400 | 8.0742 | +0.09% |
+  | trtol 1 (forced), 10 ns limit | 5.0 min | 400 | 8.0742 | +0.09% |
+  | trtol 7, 10 ns limit | 0.65 min | none | ring stalled | |
+  | trtol 7, 1 ns limit | 3.3 min | 230 | 8.0606 | -0.08% |
+  | trtol 3, 1 ns limit | 4.2 min | 285 | 8.0675 | +0.01% |
+  | trtol 1, 0.25 ns limit and step (finer run) | 8.3 min | 690 | 8.0668 | |
+  | trtol 3, 1 ns limit, 18 cycles after READY (the bench now) | 4.3 min | 285 | 8.0678 | +0.01% |
+
+  Repeated on the bench as committed, the bench gave 8.0678 MHz in 4.1 minutes and a finer run of the same
+  sequence (trtol 1, 0.25 ns limit and step) gave 8.0671 MHz in 8.9 minutes, so the two lie 0.009% apart.
 - The measurement counted a violation on the second wake, because por_n stays high through a short PD pulse. The count now starts where its clear is released, at por_n rising or at PD falling.
+- The clock bench's case of PD rising in a low phase raised PD 47 ns after a CLK rise. At 8 MHz the high phase lasts 62 ns, so PD rose 11 ns before the CLK fall, in a high phase again (the clock bench at tt, -40 C, 3.0 V). The pulses bench times that case 30 ns after a CLK fall, which lies in the low phase over the whole frequency range.
+- The first pulses bench raised PD for the 1 us power-down on the CLK fall right after the 20 ns pulse. READY had not fallen yet, so the counter still armed the next stage, and the wake after the 20 ns pulse never reached READY (the pulses bench at slow, one violation). The stages timed from a CLK fall are now armed on the CLK rise before it.
+- signoff refused the pulse-width sweep, because the pulses bench used its width parameter only inside an expression (`{10n + pulse_ns * 1n}`) and signoff wants each swept parameter to appear as `{NAME}`. The width is now `pulse_width` in seconds, and it delays the pulse's end from its start.
