@@ -57,7 +57,8 @@ Cpdlv pd_lv 0 5f
 .control
 save v(vdd) v(vreg) v(pd) v(por_n) i(vprobe) i(vsup) i(vload) i(vd2s) v(ib_d2s) i(vptat) v(ptat_good)
 + v(xptat.pg) v(xptat.nd) v(xptat.sp) v(xptat.nc) v(xptat.weak) v(xptat.startb) v(xptat.rx)
-tran 5n $&t_end 0 20n
+* With a 20 ns step limit ngspice stopped with "timestep too small" at node vdd at slow and fast_highrc.
+tran 5n $&t_end 0 10n
 let vfin = v(vdd)[length(v(vdd))-1]
 let ib = -i(vprobe)
 

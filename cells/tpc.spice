@@ -15,7 +15,9 @@ XRin IPTAT inp VSS rppd w=0.5u l=20u b=0  ; 10 kOhm input filter, also the break
 
 * OUTPUT DEVICE AND MILLER COMPENSATION
 * The series resistor is near 1/gm of the output device, so the zero of the Miller capacitor leaves the right half-plane.
-XMout VCOMP ngate VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; sinks the divider current
+XMout VCOMP ngate VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; sinks the divider and pull-up currents
+* Without the pull-up, VCOMP rose only through Rl, about 0.45 V/us, and the loop rang for 10 us after a wake.
+XRpu VREG VCOMP VSS rppd w=1u l=96.2u b=7  ; 200 kOhm, 4 uA more in XMout
 XCc ngate ncz cap_cmim w=36u l=36u  ; 2 pF
 XRz ncz VCOMP VSS rppd w=0.5u l=35u b=0
 

@@ -180,3 +180,55 @@ every millivolt at vcomp is booked through S.
        temperature. The cmim share is 10% of each output. This changed the architecture and had
        its own review (C rows).
      - The compensation table and the locked error goal.
+   * - C1
+     - The change's numbers looked inconsistent by hand: with an assumed |Vth| of 0.36 V the
+       200/1 um sensor would sit near 0.3 V at 1.5 uA, and dV would collapse to 0.35 to 0.47 V.
+     - high
+     - No circuit change. In the kit's model the sensor sits at 0.50 V at 1.7 uA (tt, 27 C), so
+       dV is 0.765 V, and S is 3.9 per volt. The operating point is now given in ``tpc`` and in
+       the compensation table.
+     - Bench ``core`` (vcomp 0.435 V, the needed vcomp 0.435 V, S 3.9 at tt) and row
+       ``replica_slope``.
+   * - C2
+     - OPA2's 3.6/16 um mirror adds 0.85 to 1 mV of input offset, so OPA2 alone costs 1.6 to
+       1.9 mV at vcomp.
+     - medium
+     - The mirror is 8/35 um (280 um2) and the pair 30/15 um. On the core bench, tpc's mismatch
+       alone fell from 0.96% to 0.51% of frequency (10 samples each).
+     - The locked ``freq_sigma`` row.
+   * - C3
+     - i_ptat reaches vcomp by two paths of one sign (the tap and the source gate), so 1% of
+       i_ptat costs about 2% of frequency, and 0.5 um rppd matches too poorly for the ratios.
+     - medium
+     - Every ratio resistor of tpc and ptat's Rp are 1 um wide rppd. The i_ptat path is the
+       largest single share left (ptat's mismatch alone, 0.69% on the core bench, 10 samples).
+     - The locked ``freq_sigma`` row.
+   * - C4
+     - The TPC loop has low poles at the tap and at vcomp and may ring.
+     - medium
+     - The loops bench gives 51 to 60 degrees at tt, slow and fast at -40 and 125 C. In a wake
+       from a discharged VREG the loop still rang for about 10 us, because VCOMP rose only
+       through Rl at about 0.45 V/us. A 200 kOhm pull-up from VREG now gives XMout 4 uA more,
+       and VCOMP settles within 3 mV about 6 us after VREG.
+     - Rows ``tpc_margin`` and ``ready_accuracy``, and the planted fault on OPA2's Miller
+       capacitor (``tests/faults``).
+   * - C5
+     - The cmim share is nearer 16% than 10%, so the cmim corners move the frequency by more
+       than 1%.
+     - low
+     - No change. On the core bench the cmim corners move the frequency by about 1.6 to 1.9%
+       either way (slow against slow_lowrc, fast against fast_highrc at 27 C), which the
+       compensation table carries.
+     - The compensation table and the locked error goal.
+   * - C6
+     - The bow of about 2% at tt passes the plan's 1.5% bow row, and the error budget's rows no
+       longer add up.
+     - low
+     - No piecewise term. The error goal is judged on the whole macro at every corner, and the
+       core bench's spread of -2.9 to +3.8% leaves room under 7%. The 4% stretch may be missed.
+     - The locked error goal and the stretch margin that it prints.
+   * - C7
+     - i_ptat's 0.1% supply allowance now costs about 0.26% of frequency at ss, -40 C.
+     - low
+     - No change. The ptat bench measures 0.03 to 0.04% from 3.0 to 3.6 V.
+     - Row ``iptat_supply``.
