@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation macro pulse-sweep check test clean
+.PHONY: all setup tables delay compensation mismatch-shares macro pulse-sweep check test clean
 
 all: setup
 
@@ -31,6 +31,11 @@ COMPENSATION_RUN := signoff sim signoff/lubtick.toml core --corner tt,slow,fast,
 compensation: setup
 	$(COMPENSATION_RUN)
 	$(PYTHON) scripts/compensation_table.py build/compensation/spec/core --command "$(COMPENSATION_RUN)"
+
+# MISMATCH SHARES
+# The core bench with mismatch on one block at a time, 10 samples each, about 60 CPU minutes, outside CI.
+mismatch-shares: setup
+	$(PYTHON) scripts/mismatch_shares.py
 
 # MAIN JOB
 # The whole macro at typical, with every figure that the clock bench prints.

@@ -6,10 +6,11 @@ defined power-down and wake-up. Its frequency is held by feedback temperature an
 (TPC) of a three-stage differential ring oscillator, after "Temperature and Process Compensated Clock
 Generator Using Feedback TPC Bias" (Lee, Shmilovitz, Hsieh and Wang, ICICDT 2012).
 
-The macro is at its first transistor cut. Every block is hand-written SPICE on the kit's devices, the
-wake-up logic is SystemVerilog co-simulated in ngspice, and the whole macro does its job at typical. The
-corners do not meet the specification yet, mainly because the compensation cannot correct process and
-temperature with one setting (see Results and `signoff/pending`).
+Every block is hand-written SPICE on the kit's devices, and the wake-up logic is SystemVerilog
+co-simulated in ngspice. The compensation adds a process-independent temperature term to the paper's
+threshold sensor: a weak-inversion Delta-VGS current (ptat) is injected into the TPC divider tap and sets
+the gate of the sensor's current source, so that the sensor's process gain grows with temperature as the
+ring needs. Nothing is drawn yet, so every figure below is from the schematic.
 
 ## Block diagram
 
@@ -20,10 +21,14 @@ temperature with one setting (see Results and `signoff/pending`).
        │ bias: cascoded rppd beta multiplier ──> 2 uA sinks, BGOOD          │
  VBG ──┤ regulator: sg13_hv pass, Miller cap from VREG ──> VREG 1.2 V ─────┤
        │                                                                   │
-       │ tpc: MOS-only current ─ PMOS sensor ─ OPA2 ─ rppd divider ─ NMOS   │
+       │ ptat: sg13_lv PMOS pair in weak inversion, Delta-VGS / Rp          │
+       │       ──> IPTAT (into the tap), IGATE (4 copies), PTAT_GOOD        │
+       │ tpc: source gate at a VREG + Rth IGATE ─ weak-inversion sensor ─   │
+       │      OPA2 ─ Ru, Rl, Rg divider with IPTAT at the tap ─ NMOS        │
        │      ──> VCOMP                                                    │
-       │ replica_amp: OPA1 sets VCS so that VREP = VCOMP, VCTRL = VCOMP     │
-       │ osc_core: 3 delay cells, 2 dummies, buffer, replicas ──> OUTP/OUTN │
+       │ replica_amp: OPA1 sets VCS so that VREP = VCOMP, VCTRL copy        │
+       │ osc_core: 3 delay cells, start switch, 2 dummies, buffer,          │
+       │           replicas ──> OUTP/OUTN                                   │
        │ d2s: crossed comparators, mirrored output ──> CLK_OSC             │
        │ wake logic (SystemVerilog): 64-cycle count, gate latches          │
        │ out_drv: CLK_OSC delayed 2 ns AND CLK_EN ──> CLK, READY ──────────┼──> CLK, READY
@@ -75,6 +80,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 |---|---|
 | `make macro` | Sets everything up and runs the main job: the whole macro at typical, printing every clock figure |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md` |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
@@ -91,7 +97,9 @@ takes about 10 minutes and is built only on request.
 | spread | The settled oscillator frequency of one mismatch sample | 2.0 min (`signoff sim ... spread --corner tt --samples 0`) |
 | loops | Regulator, TPC and replica loop gains | about 20 s |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
-| core, replica | The compensated oscillator alone, and the slope of frequency against VCOMP | block benches |
+| core | ptat, tpc, the replica loop and the ring from a 1.2 V rail: the closed-loop frequency and vcomp, then the vcomp that gives 8.000 MHz, searched in at most five steps, and the slope S there | about 1 min |
+| replica | The slope of frequency against VCOMP | about 30 s |
+| ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
 
 A whole `signoff run signoff/lubtick.toml` took 35 minutes on 8 cores (273 CPU minutes), most of it in the
