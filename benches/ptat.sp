@@ -46,7 +46,8 @@ Cpdlv pd_lv 0 5f
 
 .control
 save v(vdd) v(vreg) i(vptat)
-tran 20n 70u 0 50n
+* With a 50 ns step limit ngspice stopped with "timestep too small" at node vdd in half the runs.
+tran 10n 70u 0 10n
 
 meas tran i_low find i(vptat) at=39.5u
 meas tran i_high find i(vptat) at=59.5u

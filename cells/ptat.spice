@@ -32,11 +32,12 @@ XRp5 r4 sp VSS rppd w=1u l=59.64u b=0
 XMn1 pg nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID near 7, long for matching
 XMn2 nd nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMn1
 XMn3 nc nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output copy, as XMn1
-* four copies sunk from tpc's sensor-source gate, which sits near 0.6 V like nd
-XMg1 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
-XMg2 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
-XMg3 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
-XMg4 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn1
+* four copies sunk from tpc's sensor-source gate, which sits near 0.6 V like nd. They are a quarter
+* of XMn1's gate, because nd's capacitance sets how fast i_ptat settles, and tpc averages the four.
+XMg1 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
+XMg2 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
+XMg3 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
+XMg4 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
 XMn4 weak nd VSS VSS sg13_lv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; flag copy, same W/L as XMn1, small so that nd does not kick weak below VSS
 
 * OUTPUT MIRROR ON VDD

@@ -36,7 +36,9 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - The ring and replica alone (bench replica, 20 mismatch samples) had 1.28% sigma, 1.14% of it from the 16/1 um tails. With 32/8 um tails, OPA1 at 300 um2 inputs and 2.6/4 um loads it is 0.73% over 10 samples (tails 0.58%, loads 0.24%, OPA1 0.21%, each block alone with the others' mismatch held off).
 - The 200/1 um sensor drawn with ng=10 sat at 0.26 V of Vsg instead of 0.50 V at the same current, in the kit's model as simulated here. The sensor is drawn as one finger, which matches the sizing runs.
 - ptat_good chattered at slow, -40 C: the settled i_ptat sat at the flag's trip point, so the injector turned on and off and i_ptat spiked to 6.8 uA, which railed vcomp to 0 V on the core bench and kept por_n low in the startup bench. The flag's reference copy was halved (0.22 of the reference current), so it trips well below the cold slow-corner i_ptat.
-- The startup bench still stops with "timestep too small" (trouble with node vdd) in three of ten runs (tt and fast_highrc with the 100 us ramp, slow with the 1 us ramp), and the ptat bench at tt, -40 C. The old failure at fast_highrc with the 100 us ramp came at VDD near 2.04 V during the ramp, as the bias started, not after PD. The IB_D2S sink then pulls its node a millivolt below VSS, because its VREG-side load has no supply yet, and the run passes with a maximum step of 10 or 15 ns. A larger supply capacitor (30 pF) or a 10 Ohm supply moved the failure, and removing the supply capacitor did not cure it. The cause is not found.
+- After a wake from a discharged VREG the whole macro's clock swung between 5.9 and 15.6 MHz for about 10 us, and at READY it was still 10% off (clock bench at tt). VCOMP could rise only through Rl, about 0.45 V/us, while XMout pulled it down at once, so the TPC loop rang in large signal although its small-signal margin was 64 degrees. A 200 kOhm pull-up from VREG to VCOMP now gives XMout 4 uA more, VCOMP settles within 3 mV about 6 us after VREG (core bench from a VREG ramp), and the period error after READY is 0.68% at tt.
+- i_ptat needed 15 to 19 us to come within 1% after VDD or PD (startup bench), against the 16 us row. The four gate copies added to the ptat NMOS mirror had doubled the gate on its diode node to about 17 pF, which at 1 uA and gm/ID 7 is a 2.4 us time constant. The copies now keep XMn1's W/L at a quarter of its gate, and i_ptat settles in 11.5 to 15.5 us at tt and slow.
+- The startup bench stopped with "timestep too small" (trouble with node vdd) in two to four of its ten runs, and the ptat bench at fast_highrc, -40 C. The old failure at fast_highrc with the 100 us ramp came at VDD near 2.04 V during the ramp, as the bias started. A 30 pF supply capacitor or a 10 Ohm supply alone moved the failure. Both benches now feed VDD through 10 Ohm with 1 nF of on-chip decoupling, which cured the ptat bench, and the startup bench limits its step to 10 ns, which cured the remaining runs at slow and fast_highrc (a 1 TOhm shunt on every node cured them as well). We did not find which device the solver stalls on.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
