@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares macro pulse-sweep check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep check test clean
 
 all: setup
 
@@ -33,9 +33,16 @@ compensation: setup
 	$(PYTHON) scripts/compensation_table.py build/compensation/spec/core --command "$(COMPENSATION_RUN)"
 
 # MISMATCH SHARES
-# The core bench with mismatch on one block at a time, 10 samples each, about 60 CPU minutes, outside CI.
+# The spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI
+# (122 CPU minutes, 17 minutes on 8 cores).
 mismatch-shares: setup
 	$(PYTHON) scripts/mismatch_shares.py
+
+# CROSSINGS
+# Each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, into doc/crossings.md
+# (33 minutes, 35 CPU minutes: the runs go one bench and corner at a time).
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 # MAIN JOB
 # The whole macro at typical, with every figure that the clock bench prints.

@@ -1,5 +1,6 @@
 Lubtick clock bench: power-down current, one wake-up, settled clock, PD rising in a high phase
 .include ../cells/lubtick.spice
+.param supply_start=0
 .include macro_fixture.inc
 
 .param tpd=3u

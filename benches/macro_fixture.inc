@@ -1,8 +1,9 @@
 * SUPPLIES
-* VDD ramps in 2 us with PD high, as at a power-on with the macro disabled.
-Vdd vdd 0 pwl(0 0 2u {vdd})
+* VDD ramps in 2 us with PD high, as at a power-on with the macro disabled. A bench that sets
+* supply_start=1 starts from the operating point with VDD and VBG up.
+Vdd vdd 0 pwl(0 {supply_start * vdd} 2u {vdd})
 Vcore vcore 0 {vcore}
-Vbg bg 0 pwl(0 0 2u {vbg})
+Vbg bg 0 pwl(0 {supply_start * vbg} 2u {vbg})
 Rbg bg vbg_pin 10k
 
 * DEVICE UNDER TEST

@@ -1,5 +1,6 @@
 Lubtick pulses bench: PD pulses and a power-down of the running macro, each followed by a fresh count
 .include ../cells/lubtick.spice
+.param supply_start=0
 .include macro_fixture.inc
 
 .param tpd=3u

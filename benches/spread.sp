@@ -1,15 +1,21 @@
 Lubtick spread bench: settled oscillator frequency of one mismatch sample
+* The macro starts from its operating point with the supplies up and PD low, so the bias, regulator,
+* ptat, tpc and replica loops start settled. Stage 1 of the ring is held at VREG through the operating
+* point, as the start switch holds it before por_n, and released at t = 0. The wake itself is the clock
+* bench's. At tt, sample 1, cycles 16 to 32 gave 8.1503 MHz here against 8.1540 MHz over cycles 64 to 80
+* after a wake (0.05%), and the ring was within 0.2% of its settled frequency from cycle 6.
 .include ../cells/lubtick.spice
+.param supply_start=1
 .include macro_fixture.inc
 
-.param tpd=3u
-
 * PD STIMULUS
-Vrequest request_a 0 pwl(0 1 {tpd} 1 {tpd + 1n} 0)
+Vrequest request_a 0 0
+
+* RING RELEASE
+.ic v(xdut.xosc.o1p)=1.2
 
 * STOP COUNTER
-* The run stops 80 clk_osc cycles after por_n rises, 16 cycles after READY would rise, so that the
-* measured periods follow the wake's settling as the clock bench's period error after READY does.
+* The run stops at the 32nd clk_osc rise; the measure takes the last 16 periods.
 Aspread_in [xdut.clk_osc xdut.por_n] [osc_d por_d] seq_adc
 Apor_n por_d por_low seq_inverter
 Aosc0 osc0_n osc_d NULL por_low osc0 osc0_n seq_flop
@@ -18,9 +24,7 @@ Aosc2 osc2_n osc1_n NULL por_low osc2 osc2_n seq_flop
 Aosc3 osc3_n osc2_n NULL por_low osc3 osc3_n seq_flop
 Aosc4 osc4_n osc3_n NULL por_low osc4 osc4_n seq_flop
 Aosc5 osc5_n osc4_n NULL por_low osc5 osc5_n seq_flop
-Aosc6 osc6_n osc5_n NULL por_low osc6 osc6_n seq_flop
-Asettled [osc6 osc4] settled seq_and
-Aspread_out [settled] [settled_a] seq_dac
+Aspread_out [osc5] [settled_a] seq_dac
 
 .control
 set filetype=binary
@@ -28,7 +32,7 @@ save v(xdut.clk_osc) v(xdut.por_n) v(settled_a)
 * trtol and the step limit as in the clock bench, where they move the frequency by less than 0.1%.
 set xtrtol=3
 stop when v(settled_a) > 0.5
-tran 0.5n 60u 0 1n
+tran 0.5n 20u 0 1n
 write spread.raw
 .endc
 .end

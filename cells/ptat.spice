@@ -22,23 +22,27 @@ XMb15 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80
 XMb16 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
 
 * RP
-XRp1 VREG r1 VSS rppd w=1u l=59.64u b=0
-XRp2 r1 r2 VSS rppd w=1u l=59.64u b=0
-XRp3 r2 r3 VSS rppd w=1u l=59.64u b=0
-XRp4 r3 r4 VSS rppd w=1u l=59.64u b=0
-XRp5 r4 sp VSS rppd w=1u l=59.64u b=0
+* Two 1 um strips side by side in each unit: i_ptat in the pair is twice the output's 0.93 uA at 27 C, so that
+* the mirror's diode node settles twice as fast for the same gate per unit of output current.
+XRp1 VREG r1 VSS rppd w=2u l=63.6u b=0
+XRp2 r1 r2 VSS rppd w=2u l=63.6u b=0
+XRp3 r2 r3 VSS rppd w=2u l=63.6u b=0
+XRp4 r3 r4 VSS rppd w=2u l=63.6u b=0
+XRp5 r4 sp VSS rppd w=2u l=63.6u b=0
 
 * NMOS MIRROR
-XMn1 pg nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID near 7, long for matching
-XMn2 nd nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMn1
-XMn3 nc nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output copy, as XMn1
-* four copies sunk from tpc's sensor-source gate, which sits near 0.6 V like nd. They are a quarter
-* of XMn1's gate, because nd's capacitance sets how fast i_ptat settles, and tpc averages the four.
-XMg1 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
-XMg2 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
-XMg3 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
-XMg4 IGATE nd VSS VSS sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate copy, XMn1's W/L at a quarter of its gate
-XMn4 weak nd VSS VSS sg13_lv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; flag copy, same W/L as XMn1, small so that nd does not kick weak below VSS
+XMn1 pg nd VSS VSS sg13_lv_nmos w=8u l=60u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u  ; two 4/60 um units, gm/ID near 7 at 1.9 uA
+XMn2 nd nd VSS VSS sg13_lv_nmos w=8u l=60u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u  ; as XMn1
+XMn3 nc nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output copy, one unit: half the pair's current
+* four copies sunk from tpc's sensor-source gate, which sits near 0.6 V like nd. Every device on nd
+* is built of one 4/60 um unit, because at these lengths the kit's current still moves with L (a 2/30 um
+* copy of a 4/60 um diode carried 0.79 to 0.94 of its current over corners and temperature). The diode's
+* own mismatch moves every copy at once, so it has two units.
+XMg1 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn3
+XMg2 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn3
+XMg3 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn3
+XMg4 IGATE nd VSS VSS sg13_lv_nmos w=4u l=60u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gate copy, as XMn3
+XMn4 weak nd VSS VSS sg13_lv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; flag copy, XMn3's W/L, small so that nd does not kick weak below VSS
 
 * OUTPUT MIRROR ON VDD
 XMc pd1 VREG nc VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; keeps XMn3 below VREG

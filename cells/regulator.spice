@@ -9,11 +9,11 @@ XMB4 ss IB VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 
 * FIRST STAGE
 * 1 uA a side at gm/ID about 13 sets the 1 MHz crossing with Cc
-XMA n1 VBG tail VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 uA at gm/ID 13
-XMSS n1 ss tail VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; as XMA, takes the tail while ss is below VBG
-XMF nm VREG tail VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; as XMA
-XML1 nm nm VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 uA mirror load, long for gain
-XML2 n1 nm VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XML1
+XMA n1 VBG tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 1 uA at gm/ID 13, 72 um2 for VREG's offset
+XMSS n1 ss tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; as XMA, takes the tail while ss is below VBG
+XMF nm VREG tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; as XMA
+XML1 nm nm VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA mirror load, long for gain, 16 um2 for VREG's offset
+XML2 n1 nm VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XML1
 
 * SECOND STAGE
 * non-inverting, so the pass gate rises with n1 and Cc stays outside the amplifier

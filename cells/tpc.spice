@@ -6,7 +6,8 @@ XMtail ntail IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * OPA2 INPUT PAIR AND MIRROR
 * The divider tap (IPTAT) drives the mirror side, so a rising tap raises the output gate and pulls VCOMP down.
-XMip nd inp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 450 um2, 0.21 mV of threshold sigma
+XMip nd inp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 450 um2, 0.21 mV of threshold sigma; at 900 um2 the
+* tap's pole took the TPC margin to 41.5 degrees at fast, -40 C, 3.0 V
 XMin ngate vtp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
 XMmd nd nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 uA at gm/ID 6 and Vgs under 0.9 V, the pair's drain headroom, 280 um2
 XMmo ngate nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matched to XMmd
@@ -33,7 +34,9 @@ XRg IPTAT VSS VSS rppd w=1u l=98.96u b=34  ; Rg, 923 kOhm, takes D = 0.38 V off 
 * when cold and well above it when hot. The sensor's process gain then grows with temperature.
 XRa VREG IGATE VSS rppd w=1u l=92.27u b=4  ; 122 kOhm
 XRb IGATE VSS VSS rppd w=1u l=99.72u b=24  ; 660 kOhm, so a = 0.16 and 0.36 V of PTAT drive at 27 C
-XMcs ns IGATE VREG VREG sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; current source
+XMcs ns IGATE VREG VREG sg13_lv_pmos w=8.82u l=32u as=3p ad=3p ps=18.32u pd=18.32u  ; current source near threshold, where its
+* threshold mismatch moves the sensor current most: 282 um2. W is 10% above the 2/8 um W/L of the fitted cut,
+* because the kit's current still falls with L here; vcomp then moves by 1.5 mV at most over corners and temperature.
 XMmsd ns ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 1:1 mirror in strong inversion
 XMmso vtp ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; matched to XMmsd
 

@@ -133,8 +133,8 @@ every millivolt at vcomp is booked through S.
      - high
      - The temperature term is a Delta-VGS of sg13_lv PMOS in deep weak inversion (``ptat``,
        2 against 16 units of 40/4 um) over an rppd Rp, with strong-inversion mirrors only.
-     - The locked ``freq_sigma`` row (bench ``spread``). The spread run that holds mismatch off
-       one block at a time was run on the core bench only (``doc/failures.md``).
+     - The locked ``freq_sigma`` row (bench ``spread``), and the shares of each block on the
+       whole macro (``make mismatch-shares``, ``doc/mismatch_shares.md``).
    * - T2
      - A linear temperature term cannot remove the bow, and the fast corner then reaches 8.5%.
      - high
@@ -154,14 +154,19 @@ every millivolt at vcomp is booked through S.
        36 minutes.
      - medium
      - The clock bench runs one wake and ends with PD rising in a high phase. The PD pulses and
-       PD in a low phase moved to the pulses bench.
+       PD in a low phase moved to the pulses bench. The spread bench starts from the operating
+       point and measures 16 periods after 16 (about 2 CPU minutes a sample, against 4.4 after a
+       wake).
      - The run times in the README, and the CI time of the run that it names.
    * - T5
      - The ptat cell has a stable zero-current state, with no start-up figure.
      - medium
      - A start-up injector runs until ptat_good, and ptat_good joins VREG-good in starting the
        por_n delay.
-     - Row ``ptat_startup`` (bench ``startup``, both ramps and the restart).
+     - Row ``ptat_startup`` (bench ``startup``, both ramps and the restart). It is missed at
+       14.3 to 17.5 us after four recorded attempts and stays in ``signoff/pending``: the gate on
+       the mirror's diode node, which sets the settling, is what IPTAT and IGATE need for matching.
+       The locked ``ready_time`` and ``ready_accuracy`` rows judge READY itself at every corner.
    * - F1
      - At tt, 27 C and 3.0 V the first cut's ring rested at its balanced DC point, with clk_osc
        stuck high and READY never rising.
@@ -200,8 +205,11 @@ every millivolt at vcomp is booked through S.
      - i_ptat reaches vcomp by two paths of one sign (the tap and the source gate), so 1% of
        i_ptat costs about 2% of frequency, and 0.5 um rppd matches too poorly for the ratios.
      - medium
-     - Every ratio resistor of tpc and ptat's Rp are 1 um wide rppd. The i_ptat path is the
-       largest single share left (ptat's mismatch alone, 0.69% on the core bench, 10 samples).
+     - Every ratio resistor of tpc and ptat's Rp are rppd at least 1 um wide. The i_ptat path
+       is the largest single share: the diode of ptat's mirror moves IPTAT and IGATE at once, so
+       it has two 4/60 um units and the pair runs at twice the output current, and every device
+       on the diode's node is built of one unit, since the kit's current still moves with L at
+       these lengths (``doc/failures.md``).
      - The locked ``freq_sigma`` row.
    * - C4
      - The TPC loop has low poles at the tap and at vcomp and may ring.

@@ -301,14 +301,21 @@ def pulses_figures(traces):
 
 
 def spread_figures(traces):
-    """The oscillator frequency of one mismatch sample, over the last periods after por_n rose."""
+    """The oscillator frequency of one mismatch sample, over the last periods after por_n rose.
+
+    A run that starts from the operating point has por_n high from its first point, and counts from there.
+    """
     time, clk_osc, por_n = traces["time"], traces["v(xdut.clk_osc)"], traces["v(xdut.por_n)"]
     half = CORE_VOLTS / 2
     por_rises = crossings(time, por_n, half, rising=True)
-    if len(por_rises) == 0:
+    if len(por_rises) > 0:
+        start = por_rises[-1]
+    elif por_n[0] > half:
+        start = time[0]
+    else:
         raise MeasureError("por_n never rises")
     rises = crossings(time, clk_osc, half, rising=True)
-    rises = rises[rises > por_rises[-1]]
+    rises = rises[rises > start]
     if len(rises) < SETTLED_PERIODS + 1:
         raise MeasureError(f"only {len(rises)} clk_osc cycles after por_n")
     period = float(np.mean(np.diff(rises[-SETTLED_PERIODS - 1:])))

@@ -2,6 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lubtick import measure
@@ -194,3 +195,27 @@ def test_pulses_without_clock_cycles_fail(pulses_raw):
     traces["v(clk)"] = traces["v(clk)"] * 0
     with pytest.raises(measure.MeasureError, match="CLK periods"):
         measure.pulses_figures(traces)
+
+
+# SPREAD
+def spread_traces(por_n):
+    """A clean 8 MHz clk_osc of 40 cycles at 1.2 V, with the given por_n trace."""
+    time = np.arange(0, 5e-6, 0.5e-9)
+    clk_osc = np.where((time % 125e-9) < 62.5e-9, 1.2, 0.0)
+    return {"time": time, "v(xdut.clk_osc)": clk_osc, "v(xdut.por_n)": por_n(time)}
+
+
+def test_spread_from_the_operating_point():
+    figures, _ = measure.spread_figures(spread_traces(lambda time: np.full_like(time, 1.2)))
+    assert figures["freq_mhz"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_spread_counts_after_por_n():
+    # por_n rises after 36 cycles, which leaves fewer than 16 periods to measure.
+    with pytest.raises(measure.MeasureError):
+        measure.spread_figures(spread_traces(lambda time: np.where(time > 4.5e-6, 1.2, 0.0)))
+
+
+def test_spread_without_por_n_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_figures(spread_traces(lambda time: np.zeros_like(time)))

@@ -81,7 +81,9 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make macro` | Sets everything up and runs the main job: the whole macro at typical, printing every clock figure |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` |
-| `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md` |
+| `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md` |
+| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md` |
+| `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
 `build/venv` from `requirements.txt`, builds the co-simulated wake logic with Verilator (`make cosim`) and
@@ -94,7 +96,7 @@ takes about 10 minutes and is built only on request.
 |---|---|---|
 | clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.1 min (`signoff sim ... clock --corner tt --at temp=27 --at vdd=3.3 -j 1`) |
 | pulses | Four wakes in one run: after power-up, after PD pulses of 10 and 20 ns in a high phase, and after a 1 us power-down of the running macro, then PD rising in a low phase. Violations over the run, the counted cycles and READY time of each wake | 12 min at slow, 8.1 min at fast (`signoff sim ... pulses --corner slow -j 1`) |
-| spread | The settled oscillator frequency of one mismatch sample | 2.0 min (`signoff sim ... spread --corner tt --samples 0`) |
+| spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 32 periods are measured | about 2 min a sample (the sign-off's 30 samples took 62 CPU minutes, `signoff sim signoff/lubtick.toml spread --corner tt -j 8`) |
 | loops | Regulator, TPC and replica loop gains | about 20 s |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
 | core | ptat, tpc, the replica loop and the ring from a 1.2 V rail: the closed-loop frequency and vcomp, then the vcomp that gives 8.000 MHz, searched in at most five steps, and the slope S there | about 1 min |

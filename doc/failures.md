@@ -39,6 +39,12 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - After a wake from a discharged VREG the whole macro's clock swung between 5.9 and 15.6 MHz for about 10 us, and at READY it was still 10% off (clock bench at tt). VCOMP could rise only through Rl, about 0.45 V/us, while XMout pulled it down at once, so the TPC loop rang in large signal although its small-signal margin was 64 degrees. A 200 kOhm pull-up from VREG to VCOMP now gives XMout 4 uA more, VCOMP settles within 3 mV about 6 us after VREG (core bench from a VREG ramp), and the period error after READY is 0.68% at tt.
 - i_ptat needed 15 to 19 us to come within 1% after VDD or PD (startup bench), against the 16 us row. The four gate copies added to the ptat NMOS mirror had doubled the gate on its diode node to about 17 pF, which at 1 uA and gm/ID 7 is a 2.4 us time constant. The copies now keep XMn1's W/L at a quarter of its gate, and i_ptat settles in 11.5 to 15.5 us at tt and slow.
 - The startup bench stopped with "timestep too small" (trouble with node vdd) in two to four of its ten runs, and the ptat bench at fast_highrc, -40 C. The old failure at fast_highrc with the 100 us ramp came at VDD near 2.04 V during the ramp, as the bias started. A 30 pF supply capacitor or a 10 Ohm supply alone moved the failure. Both benches now feed VDD through 10 Ohm with 1 nF of on-chip decoupling, which cured the ptat bench, and the startup bench limits its step to 10 ns, which cured the remaining runs at slow and fast_highrc (a 1 TOhm shunt on every node cured them as well). We did not find which device the solver stalls on.
+- The quarter-gate copies of the i_ptat settling entry above broke the copy ratio: at these lengths the kit's lv NMOS current still moves with L, and a 2/30 um copy of the 4/60 um diode carried 0.79 to 0.94 of its current over corners and temperature (DC operating points of ptat alone). The sign-off run on a clean clone of that change gave freq_typ 7.28 MHz and READY up to 61.7 us at slow, -40 C. With every device on nd at 2/30 um the ratios held and i_ptat settled in 9.3 to 13.0 us, but ptat's mismatch share of the frequency rose to 1.30% (spread bench, 8 samples): the diode's own mismatch moves IPTAT and IGATE together, and the frequency moves by about 1.7% per 1% of i_ptat (core bench, 1% forced into each). All devices on nd are back at 4/60 um.
+- The "timestep too small" stops came back with the 2/30 um mirror, in the ptat bench at slow, -40 C (6.65 us, as i_ptat started during VREG's soft start) and in the startup bench at fast_highrc with the 100 us ramp. A charge tolerance of 1e-15 C cured all twenty runs of both benches; a 100 GOhm shunt or abstol 1e-11 with vntol 1e-5 cured them too, and trapezoidal integration cured them but gave a false ptat_us of 24 us.
+- The spread bench of 80 cycles after a wake took about 265 s a sample, 2.2 CPU hours for the locked 30 samples, and the sign-off run on a clean clone took 46 minutes. A clk_osc cycle of the whole macro costs about 3.7 s of simulation, and the wake before por_n little. The bench now starts from the operating point with the supplies up and releases stage 1 of the ring at t = 0, as the start switch does; at tt, sample 1, cycles 16 to 32 gave 8.1503 MHz against 8.1540 MHz after a wake, at about 120 s a sample.
+- freq_sigma measured 2.10% over 30 samples (spread bench from the operating point, 2/30 um ptat mirror). Mismatch on one group of cells at a time (8 samples each) gave ptat 1.30%, tpc 0.67%, osc_core 0.52%, replica_amp 0.44%, regulator 0.26% and the clock path with bias under 0.1%. Within tpc, holding the sensor's current source and mirror off left 0.42%, and holding OPA2's pair and mirror off left 0.31%. The frequency moves by 0.084% per mV of VREG (core bench at 1.19 and 1.21 V). Fixes: ptat's mirror back at 240 um2 a device; tpc's current source, which runs near threshold, from 16 to 282 um2; the regulator's input pair from 8 to 72 um2 and its mirror from 4 to 16 um2. OPA2's input pair at 900 um2 took the TPC margin to 41.5 degrees at fast, -40 C, 3.0 V (loops bench), so it stays at 450 um2.
+- After those fixes freq_sigma was 1.60% (spread bench, 30 samples), with i_ptat settling in 16.6 to 22.3 us (startup bench). ptat's pair now carries twice the output current (two 4/60 um units in the diode and in XMn1, Rp of 2 um wide rppd, lengthened to 63.6 um so that i_ptat stays within 0.2% at 27 C and -40 C and 1.1% low at 125 C), so the diode has twice the area and nd settles about twice as fast: freq_sigma 1.48%, i_ptat within 1% in 14.3 to 17.5 us, and the period error after READY at fast_highrc, 125 C, 3.0 V fell from 1.88% to 0.83% (clock bench). OPA2's pair at 900 um2 with 3 pF of Miller capacitance (53 degrees) gave 1.49%, so it was not kept: it slowed the TPC loop, and that period error rose to 1.23%.
+- Row ptat_startup (T5, 16 us) stays missed after four recorded attempts, each in an entry above: 15 to 19 us with four full gate copies, 11.5 to 15.5 us with quarter-gate copies (which broke the copy ratio), 9.3 to 13.0 us with every device on nd at 2/30 um (ptat's mismatch share 1.30%), and 14.3 to 17.5 us now. After the injector stops at ptat_good, i_ptat sits near 82% and creeps up with the loop's slow mode (3.6 us at tt with the one-unit diode), and the gate on nd that sets this mode is what the matching of IPTAT and IGATE needs. The locked rows that T5 guards, ready_time and ready_accuracy, are judged on the whole macro at every corner.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
