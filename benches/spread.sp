@@ -2,8 +2,9 @@ Lubtick spread bench: settled oscillator frequency of one mismatch sample
 * The macro starts from its operating point with the supplies up and PD low, so the bias, regulator,
 * ptat, tpc and replica loops start settled. Stage 1 of the ring is held at VREG through the operating
 * point, as the start switch holds it before por_n, and released at t = 0. The wake itself is the clock
-* bench's. At tt, sample 1, cycles 16 to 32 gave 8.1503 MHz here against 8.1540 MHz over cycles 64 to 80
-* after a wake (0.05%), and the ring was within 0.2% of its settled frequency from cycle 6.
+* bench's. At tt, sample 1, with the ptat mirror of 2/30 um devices, cycles 16 to 32 gave 8.1503 MHz here
+* against 8.1540 MHz over cycles 64 to 80 after a wake (0.05%), and the ring was within 0.2% of its settled
+* frequency from cycle 6.
 .include ../cells/lubtick.spice
 .param supply_start=1
 .include macro_fixture.inc

@@ -199,7 +199,10 @@ every millivolt at vcomp is booked through S.
        1.9 mV at vcomp.
      - medium
      - The mirror is 8/35 um (280 um2) and the pair 30/15 um. On the core bench, tpc's mismatch
-       alone fell from 0.96% to 0.51% of frequency (10 samples each).
+       alone fell from 0.96% to 0.51% of frequency (10 samples each). On the whole macro the
+       sensor's current source, which runs near threshold, carried as much as OPA2, and it is now
+       282 um2. A 900 um2 pair with 3 pF of Miller capacitance gave no gain on the locked sigma
+       and slowed the wake, so it was not kept.
      - The locked ``freq_sigma`` row.
    * - C3
      - i_ptat reaches vcomp by two paths of one sign (the tap and the source gate), so 1% of
