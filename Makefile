@@ -1,6 +1,6 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep check test clean
 
