@@ -9,6 +9,7 @@ figures is written down as a failure with the first error line of its log.
 import argparse
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 BENCHES = ["startup", "ptat", "core", "replica", "loops", "d2s", "wake"]
@@ -18,13 +19,20 @@ CASES = [
     ("slow_lowrc", ["--corner", "slow_lowrc"]),
     ("fast_highrc", ["--corner", "fast_highrc"]),
 ]
-# The rows of the project's configuration that judge these benches' figures, with their bars.
-BARS = {
-    "startup": {"bias_us": ("max", 5), "vreg_peak_v": ("max", 1.32), "lv_vmax_v": ("max", 1.5), "ptat_us": ("max", 16)},
-    "ptat": {"iptat_supply_pct": ("max", 0.1)},
-    "loops": {"regulator_pm_deg": ("min", 45), "tpc_pm_deg": ("min", 45), "replica_pm_deg": ("min", 45)},
-    "replica": {"slope_per_v": ("max", 6.9)},
-}
+
+
+def read_bars(root):
+    """The bars of the configuration's rows, by bench and figure: {bench: {figure: (kind, limit)}}."""
+    bars = {}
+    for name in ["signoff/lubtick.toml", "signoff/lubtick.limits.toml"]:
+        for row in tomllib.loads((root / name).read_text()).get("spec", []):
+            bench, _, figure = row["figure"].partition(".")
+            for kind in ["max", "min"]:
+                if kind in row:
+                    bars.setdefault(bench, {})[figure] = (kind, row[kind])
+    return bars
+
+
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -47,8 +55,8 @@ def read_runs(folder):
     return runs
 
 
-def judge(bench, name, value):
-    bar = BARS.get(bench, {}).get(name)
+def judge(bars, bench, name, value):
+    bar = bars.get(bench, {}).get(name)
     if bar is None or value is None:
         return ""
     kind, limit = bar
@@ -62,6 +70,7 @@ def main():
     parser.add_argument("--out", default="doc/crossings.md")
     args = parser.parse_args()
     root = Path(__file__).resolve().parent.parent
+    bars = read_bars(root)
 
     lines = [
         "# Block benches at the crossing corners",
@@ -94,7 +103,7 @@ def main():
                 cells = []
                 for run, (values, _) in runs.items():
                     value = values.get(name)
-                    mark = judge(bench, name, value)
+                    mark = judge(bars, bench, name, value)
                     if mark:
                         misses.append(f"{bench} {name} at {run}: {value:.4g}")
                     cells.append("no value" if value is None else f"{value:.4g}{mark}")

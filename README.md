@@ -98,7 +98,7 @@ takes about 10 minutes and is built only on request.
 
 | Bench | What it shows | Run time at tt, one thread |
 |---|---|---|
-| clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.1 min (`signoff sim ... clock --corner tt --at temp=27 --at vdd=3.3 -j 1`) |
+| clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.1 min alone before the last sizing, 7.1 min on the loaded machine of the CI run named below |
 | pulses | Four wakes in one run: after power-up, after PD pulses of 10 and 20 ns in a high phase, and after a 1 us power-down of the running macro, then PD rising in a low phase. Violations over the run, the counted cycles and READY time of each wake | 12 min at slow, 8.1 min at fast (`signoff sim ... pulses --corner slow -j 1`) |
 | spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 32 periods are measured | about 2 min a sample (the sign-off's 30 samples took 62 CPU minutes, `signoff sim signoff/lubtick.toml spread --corner tt -j 8`) |
 | loops | Regulator, TPC and replica loop gains | about 20 s |
