@@ -22,7 +22,7 @@ Irep ib_rep 0 2u
 * inductor closes the loop for the operating point.
 Rpd_tpc pd_hv_tpc 0 10k
 Xptat vdd 0 vreg pd_hv_tpc iptat igate ptat_good ptat
-Xtpc vdd 0 vreg ib_tpc iptat igate vcomp tpc
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 tpc
 Lbreak_tpc iptat xtpc.inp 1G
 Cinject_tpc xtpc.inp inject_tpc 1
 Vinject_tpc inject_tpc 0 dc 0 ac {inject_tpc}

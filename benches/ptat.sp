@@ -44,6 +44,10 @@ Ctap tap 0 40f
 Cpor por_n 0 5f
 Cpdlv pd_lv 0 5f
 
+* A charge tolerance of 1e-15 C (ngspice default 1e-14) ended the "timestep too small" stops at VDD in
+* this bench. It is set here, not for every bench, because it made the clock bench 1.5 times slower.
+.options chgtol=1e-15
+
 .control
 save v(vdd) v(vreg) i(vptat)
 * With a 50 ns step limit ngspice stopped with "timestep too small" at node vdd in half the runs.

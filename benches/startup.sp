@@ -54,6 +54,10 @@ Ctap tap 0 40f
 Cpor por_n 0 5f
 Cpdlv pd_lv 0 5f
 
+* A charge tolerance of 1e-15 C (ngspice default 1e-14) ended the "timestep too small" stops at VDD in
+* this bench. It is set here, not for every bench, because it made the clock bench 1.5 times slower.
+.options chgtol=1e-15
+
 .control
 save v(vdd) v(vreg) v(pd) v(por_n) i(vprobe) i(vsup) i(vload) i(vd2s) v(ib_d2s) i(vptat) v(ptat_good)
 + v(xptat.pg) v(xptat.nd) v(xptat.sp) v(xptat.nc) v(xptat.weak) v(xptat.startb) v(xptat.rx)

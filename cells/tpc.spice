@@ -1,4 +1,4 @@
-.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP
+.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV
 
 * OPA2 BIAS
 XMb IB IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA in, IB 0.8 to 1 V below VDD
@@ -42,5 +42,8 @@ XMmso vtp ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * THRESHOLD SENSOR
 XMsen vtp vtp VREG VREG sg13_lv_pmos w=200u l=1u as=68p ad=68p ps=400.7u pd=400.7u  ; weak inversion at about 2 uA
+* With the sensor off, its gate capacitance carries vtp up with VREG, and only the source current, tens of
+* nA when cold at ss, pulls it back. vtp is held at VSS in power-down, so the diode charges it from below.
+XMrst vtp PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; power-down reset of vtp
 
 .ends tpc

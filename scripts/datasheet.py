@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -32,11 +34,88 @@ def read_values(path):
     return values
 
 
+# README RESULTS
+# (label, specification, row, figure of the clock bench at tt or None, unit, which end is the worst)
+README_ROWS = [
+    ("Duty cycle", "45 to 55%", "duty", "duty_pct", "%", "both"),
+    ("PD falling to READY", "at most 25 us", "ready_time", "ready_us", " us", "max"),
+    ("Period error after READY", "at most 2%", "ready_accuracy", "ready_error_pct", "%", "max"),
+    ("CLK and READY invariant breaches", "0", "function", "violations", "", "max"),
+    ("Regulator phase margin", "at least 45 deg", "regulator_margin", None, " deg", "min"),
+    ("TPC loop phase margin", "at least 45 deg", "tpc_margin", None, " deg", "min"),
+    ("Replica loop phase margin", "at least 45 deg", "replica_margin", None, " deg", "min"),
+]
+README_START = "<!-- results: written by scripts/datasheet.py --readme from the run named above -->"
+README_END = "<!-- end of results -->"
+
+
+def typical_figures(run):
+    """The clock bench's figures at tt, 3.3 V, 27 C, from its post-processing log of NAME = VALUE lines."""
+    log = Path(run) / "spec" / "clock" / "tt" / "post.log"
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE))
+    if "ready_us" not in figures:
+        raise SystemExit(f"{log} has no clock figures")
+    return {key: float(value) for key, value in figures.items()}
+
+
+def readme_table(run, values):
+    """The README's table of results, from the run's report and tables."""
+    report = json.loads((Path(run) / "report.json").read_text())
+    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    figures = report["figures"]
+    typical = typical_figures(run)
+
+    def met(name):
+        return {"pass": "met", "fail": "not met"}.get(status.get(name), status.get(name, "not run"))
+
+    def ends(name, kind):
+        data = values[name]
+        pick = max if kind == "max" else min
+        where = pick(data, key=data.get)
+        return data[where], where
+
+    error = figures["freq_error_pct"]
+    lines = [
+        "| Figure | Specification | Typical | Worst | Met |",
+        "|---|---|---|---|---|",
+        f"| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | {values['freq_typ']['tt']:.3f} MHz | - | {met('freq_typ')} |",
+        f"| Untrimmed error over corners | within 7% | - | {error:.2f}% | {'met' if error <= 7 else 'not met'} |",
+        f"| Frequency sigma/mean under mismatch (30 samples at tt) | at most 1.5% | "
+        f"{100 * figures['spec.freq_sigma']:.2f}% | - | {met('freq_sigma')} |",
+    ]
+    for label, limit, name, figure, unit, kind in README_ROWS:
+        if kind == "both":
+            low, _ = ends(name, "min")
+            high, _ = ends(name, "max")
+            worst = f"{low:.4g} to {high:.4g}{unit}"
+        else:
+            value, where = ends(name, kind)
+            worst = f"{value:.4g}{unit} ({where})"
+        middle = f"{typical[figure]:.4g}{unit}" if figure else "-"
+        lines.append(f"| {label} | {limit} | {middle} | {worst} | {met(name)} |")
+    lines.append(f"| Active VDD current at tt | at most 0.45 mA | {typical['active_ma']:.3f} mA | - | {met('active_current')} |")
+    lines.append(f"| Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | "
+                 f"{figures['spec.pd_current']:.3g} uA | {met('pd_current')} |")
+    return lines
+
+
+def write_readme(path, run, values):
+    text = Path(path).read_text()
+    if README_START not in text or README_END not in text:
+        raise SystemExit(f"{path} has no results markers")
+    head, rest = text.split(README_START, 1)
+    _, tail = rest.split(README_END, 1)
+    table = "\n".join(readme_table(run, values))
+    Path(path).write_text(f"{head}{README_START}\n{table}\n{README_END}{tail}")
+    print(f"wrote the results table of {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the datasheet from a sign-off run's tables.")
     parser.add_argument("run", help="the run's folder, such as build/signoff/lubtick")
     parser.add_argument("out", help="the datasheet to write")
     parser.add_argument("--name", required=True, help="how the run is named in the datasheet")
+    parser.add_argument("--readme", help="also write the table of results between the markers of this README")
     args = parser.parse_args()
 
     spec = Path(args.run) / "spec"
@@ -72,6 +151,8 @@ def main():
                   f"an error of {100 * (worst / typical - 1):+.1f}% against the specification's 7%."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
+    if args.readme:
+        write_readme(args.readme, args.run, values)
 
 
 if __name__ == "__main__":

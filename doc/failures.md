@@ -45,7 +45,7 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - freq_sigma measured 2.10% over 30 samples (spread bench from the operating point, 2/30 um ptat mirror). Mismatch on one group of cells at a time (8 samples each) gave ptat 1.30%, tpc 0.67%, osc_core 0.52%, replica_amp 0.44%, regulator 0.26% and the clock path with bias under 0.1%. Within tpc, holding the sensor's current source and mirror off left 0.42%, and holding OPA2's pair and mirror off left 0.31%. The frequency moves by 0.084% per mV of VREG (core bench at 1.19 and 1.21 V). Fixes: ptat's mirror back at 240 um2 a device; tpc's current source, which runs near threshold, from 16 to 282 um2; the regulator's input pair from 8 to 72 um2 and its mirror from 4 to 16 um2. OPA2's input pair at 900 um2 took the TPC margin to 41.5 degrees at fast, -40 C, 3.0 V (loops bench), so it stays at 450 um2.
 - After those fixes freq_sigma was 1.60% (spread bench, 30 samples), with i_ptat settling in 16.6 to 22.3 us (startup bench). ptat's pair now carries twice the output current (two 4/60 um units in the diode and in XMn1, Rp of 2 um wide rppd, lengthened to 63.6 um so that i_ptat stays within 0.2% at 27 C and -40 C and 1.1% low at 125 C), so the diode has twice the area and nd settles about twice as fast: freq_sigma 1.48%, i_ptat within 1% in 14.3 to 17.5 us, and the period error after READY at fast_highrc, 125 C, 3.0 V fell from 1.88% to 0.83% (clock bench). OPA2's pair at 900 um2 with 3 pF of Miller capacitance (53 degrees) gave 1.49%, so it was not kept: it slowed the TPC loop, and that period error rose to 1.23%.
 - Row ptat_startup (T5, 16 us) stays missed after four recorded attempts, each in an entry above: 15 to 19 us with four full gate copies, 11.5 to 15.5 us with quarter-gate copies (which broke the copy ratio), 9.3 to 13.0 us with every device on nd at 2/30 um (ptat's mismatch share 1.30%), and 14.3 to 17.5 us now. After the injector stops at ptat_good, i_ptat sits near 82% and creeps up with the loop's slow mode (3.6 us at tt with the one-unit diode), and the gate on nd that sets this mode is what the matching of IPTAT and IGATE needs. The locked rows that T5 guards, ready_time and ready_accuracy, are judged on the whole macro at every corner.
-- After the resizing for mismatch, READY took 27.1 us at slow, -40 C, 3.6 V (clock bench in the sign-off run on a clean clone; 23.0 us before), and 26.8 us in the pulses bench at slow. VREG was up 10 us after PD fell and por_n rose at 13.6 us, but the ring's first clk_osc edge came 4.6 us after por_n: OPA2's output gate stayed near 0 V until about 19 us, so VCOMP sat at VREG through the pull-up and the replica loop held VCS near 0 V. At slow and -40 C the sensor's current source runs below threshold, so its current follows IGATE exponentially while i_ptat still creeps up from about 82% after ptat_good. Not yet mended; ready_time and pulses_ready are listed in `signoff/pending`. The mend to try first is to start OPA2 or the sensor source from the injector phase of ptat, not after it, and then to check which of the three resizings moved READY by 4 us.
+- After the resizing for mismatch, READY took 27.1 us at slow, -40 C, 3.6 V (clock bench in the sign-off run on a clean clone of 8457abe; 23.0 us before), and 26.8 us in the pulses bench at slow. VREG was up 10 us after PD fell and por_n rose at 13.6 us, but the ring's first clk_osc edge came 4.6 us after por_n: OPA2's output gate stayed near 0 V until about 19 us, so VCOMP sat at VREG through the pull-up and the replica loop held VCS near 0 V. The first reading blamed i_ptat's slow creep into the sensor source. A run of the clock bench at that point with the TPC's inner nodes saved showed the real cause: IGATE had settled by 16 us, but the sensor node vtp stood at 1.42 V, above VREG, and fell at only 70 mV/us. In power-down vtp floated at about 0.7 V on leakage, and while VREG rose the sensor was off (vtp above its source), so its 200 um2 gate carried vtp up with VREG. Only the sensor's source current, tens of nA when cold at ss, pulls vtp back down, and OPA2 holds VCOMP at VREG until vtp has fallen below the divider tap. A sg13_hv NMOS now holds vtp at VSS while PD_HV is high, so the diode-connected sensor charges vtp from below, with its full current, as VREG rises. READY at slow, -40 C, 3.6 V: 21.65 us, with a period error after READY of 0.13% (clock bench, `signoff sim signoff/lubtick.toml clock --corner slow --at temp=-40 --at vdd=3.6`).
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
@@ -81,3 +81,5 @@ The figures in this group come from the d2s and wake benches at the corner named
 - The first pulses bench raised PD for the 1 us power-down on the CLK fall right after the 20 ns pulse. READY had not fallen yet, so the counter still armed the next stage, and the wake after the 20 ns pulse never reached READY (the pulses bench at slow, one violation). The stages timed from a CLK fall are now armed on the CLK rise before it.
 - signoff refused the pulse-width sweep, because the pulses bench used its width parameter only inside an expression (`{10n + pulse_ns * 1n}`) and signoff wants each swept parameter to appear as `{NAME}`. The width is now `pulse_width` in seconds, and it delays the pulse's end from its start.
 - `.ci/run` on a clean clone took 44 minutes with the spread bench from the operating point (CI run of commit 9d86b40), against 30. The sign-off starts the benches in the order in which the rows name them, the locked rows first, so the pulses bench's two runs (12 and about 16 minutes on one thread) started 27 minutes in. Including a file with the pulses rows ahead of the locked file did not move them (the next CI run started the clock runs alone), so that file was dropped. The pulses bench has to become shorter, or start its long runs earlier by another means; not yet done.
+- The clock bench at tt took 7.5 CPU minutes alone after the resizing for mismatch, against 4.1 before (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`). The cause was the charge tolerance of 1e-15 C that had been set for every bench to end the "timestep too small" stops of the startup and ptat benches: at ngspice's default of 1e-14 C the same run took 4.85 minutes and gave 7.953 MHz against 7.960 MHz (0.09%). The tighter tolerance is now set in the startup and ptat decks alone; with it there, their runs at slow and fast_highrc finished (`signoff sim signoff/lubtick.toml startup ptat --corner fast_highrc,slow`).
+- After the two mends above, the sign-off's critical path was still the pulses bench: its run at slow takes 12 minutes alone and starts only once the locked rows' 21 clock runs and 30 spread samples have been handed out. The spread bench now stops at the 24th clk_osc rise and measures cycles 8 to 24: over the 30 locked samples each frequency moved by +0.051% (standard deviation 0.018%) against cycles 16 to 32, and sigma/mean from 1.3398% to 1.3434%, at 0.9 instead of 1.4 minutes a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`, both windows on the same netlist). Starting the pulses bench from the operating point, as the spread bench does, failed: ngspice found no DC operating point of the whole macro at slow (gmin and source stepping both failed, also with 1000 iterations and 100 steps each), so the pulses bench still wakes from power-down. A 2 ns step limit instead of 1 ns saved no measurable time on the pulses bench at slow (12.3 against 12.0 minutes) and moved the clock bench's frequency by 0.07% at slow, -40 C, 3.6 V, so the limit stays at 1 ns.
