@@ -155,8 +155,9 @@ every millivolt at vcomp is booked through S.
      - medium
      - The clock bench runs one wake and ends with PD rising in a high phase. The PD pulses and
        PD in a low phase moved to the pulses bench. The spread bench starts from the operating
-       point and measures 16 periods after 16 (about 2 CPU minutes a sample, against 4.4 after a
-       wake).
+       point and measures 16 periods after 8 (about 0.9 CPU minutes a sample, against 4.4 after
+       a wake). The charge tolerance that the startup and ptat benches need is set in those decks
+       alone, since for every bench it made the clock bench 1.5 times slower.
      - The run times in the README, and the CI time of the run that it names.
    * - T5
      - The ptat cell has a stable zero-current state, with no start-up figure.
