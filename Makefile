@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout-rules check test clean
 
 all: setup
 
@@ -53,6 +53,15 @@ macro: setup
 # The results, failures included, go into doc/pulse_sweep.md.
 pulse-sweep: $(VENV)/.done cosim
 	$(PYTHON) scripts/pulse_sweep.py
+
+# LAYOUT RULES
+# LU.b and the wide-metal spacing on the drawn core. A metal that the core does not use must be
+# left out of LAYOUT_METALS, because a listed layer with no shapes fails.
+LAYOUT_GDS := build/gds/osc_core.gds
+LAYOUT_METALS := Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal2
+
+layout-rules: $(VENV)/.done
+	$(PYTHON) scripts/layout_rules.py $(LAYOUT_GDS) osc_core --metals $(LAYOUT_METALS)
 
 # TESTS AND SIGN-OFF
 test: $(VENV)/.done

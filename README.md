@@ -91,6 +91,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. The file there was made before the vtp reset device and with the spread bench's earlier window of cycles 16 to 32 |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
+| `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. The core is not drawn yet, so the target fails until it is |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
 `build/venv` from `requirements.txt`, builds the co-simulated wake logic with Verilator (`make cosim`) and
