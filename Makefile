@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout layout-plot check test clean
 
 all: setup
 
@@ -54,11 +54,21 @@ macro: setup
 pulse-sweep: $(VENV)/.done cosim
 	$(PYTHON) scripts/pulse_sweep.py
 
+# LAYOUT
+# osc_core from the kit's PCells, one KLayout run each, placed and wired by gdstk.
+layout: build/gds/osc_core.gds
+
+build/gds/osc_core.gds: layout/osc_core.py layout/pcell.py $(VENV)/.done
+	$(PYTHON) layout/osc_core.py
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/osc_core.gds doc/osc_core_layout.png
+
 # TESTS AND SIGN-OFF
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-check: setup test
+check: setup layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
