@@ -52,17 +52,19 @@ N_BASE = 12.0               # NMOS active bottom
 N_TOP = 44.0                # NMOS active top (tail top, inputs top-aligned)
 VSS_HIGH = 45.4             # upper substrate-tie rail
 TRACK_BASE = 47.4
-TRACK_PITCH = 0.8
-P_TOP = 62.2                # PMOS active top
-VREG_RAIL = 63.2            # n-well tie rail
+TRACK_PITCH = 1.4
+P_TOP = 70.6                # PMOS active top
+VREG_RAIL = 71.6            # n-well tie rail
 RAIL_HEIGHT = 1.0
 
-# Channel tracks, Metal3, bottom to top. Nets local to one cell share a track.
+# Channel tracks, Metal3, bottom to top. Nets local to one cell share a track. A quiet net lies
+# between ring nodes wherever one is left, because coupling between two ring nodes in antiphase
+# counts twice in the stage delay.
 TRACKS = [
     ["t1", "t2", "t3", "tb", "td1", "td2", "tra", "trb"],
-    ["VCS"], ["VREG"], ["VREP"], ["VCTRL"],
-    ["o1p"], ["o1n"], ["o2p"], ["o2n"], ["o3p"], ["o3n"],
-    ["OUTP", "d1p", "d2p"], ["OUTN", "d1n", "d2n"], ["POR_N"],
+    ["o1p"], ["VCS"], ["o1n"], ["VREG"], ["o2p"], ["VREP"], ["o2n"], ["VCTRL"],
+    ["o3p"], ["POR_N"], ["o3n"],
+    ["OUTP", "d1p", "d2p"], ["OUTN", "d1n", "d2n"],
 ]
 TRACK_OF = {net: index for index, nets in enumerate(TRACKS) for net in nets}
 
@@ -71,7 +73,7 @@ VIA = 0.19
 CONT = 0.16
 PAD1 = 0.36                 # Metal1 pad over a contact or Via1
 PAD = 0.40                  # Metal2 to Metal4 pads
-WIRE = 0.30                 # risers and tracks
+WIRE = 0.20                 # risers and tracks
 JOG = 0.60                  # source and drain taken out sideways on short gates
 
 
@@ -82,7 +84,8 @@ def make_pcells():
     taps = {"ptap": ("ptap1", {"w": f"{ROW_RIGHT - ROW_LEFT}u", "l": f"{RAIL_HEIGHT}u"}),
             "ntap": ("ntap1", {"w": f"{ROW_RIGHT - ROW_LEFT}u", "l": f"{RAIL_HEIGHT}u"})}
 
-    # The kit's PCell library writes a temporary file of a fixed name, so every PCell gets its own run.
+    # One KLayout run a PCell, never two at once: the kit's library writes its preprocessed code to
+    # temporary files of fixed names.
     for name, (pcell, params) in {**VARIANTS, **taps}.items():
         target = PCELL_DIR / f"{name}.gds"
         stamp = PCELL_DIR / f"{name}.json"
@@ -145,13 +148,19 @@ class Layout:
         self.top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                  layer=layer_number, texttype=datatype))
 
+    def cell(self, name):
+        if name not in self.cells:
+            self.cells[name] = load_cell(name)
+            self.library.add(self.cells[name])
+        return self.cells[name]
+
+    def size(self, name):
+        ax0, ay0, ax1, ay1 = layer_box(self.cell(name), "activ")
+        return ax1 - ax0, ay1 - ay0
+
     def place(self, name, x, y, mirror):
         """Places a variant with its active area's lower left corner at (x, y)."""
-        if name not in self.cells:
-            cell = load_cell(name)
-            self.library.add(cell)
-            self.cells[name] = cell
-        return Device(self, self.cells[name], x, y, mirror)
+        return Device(self, self.cell(name), x, y, mirror)
 
 
 def snap(value):
@@ -252,9 +261,8 @@ class Router:
 # CELL BUILDERS
 def nmos(layout, router, name, x, top_aligned, mirror, drain, gate, source):
     """One NMOS with its terminals: nets, or 'VSS' for a strip taken down to the lower rail."""
-    width = layout_width(layout, name)
+    width, height = layout.size(name)
     left = x - width if mirror else x
-    height = layout_height(layout, name)
     y = N_TOP - height if top_aligned else N_BASE
     device = layout.place(name, left, y, mirror)
     router.from_below(gate, device.gate_contact("top"))
@@ -268,45 +276,24 @@ def nmos(layout, router, name, x, top_aligned, mirror, drain, gate, source):
 
 def pmos(layout, router, name, x, mirror, drain, gate):
     """One PMOS under the n-well tie rail, source taken up to VREG."""
-    width = layout_width(layout, name)
+    width, height = layout.size(name)
     left = x - width if mirror else x
-    device = layout.place(name, left, P_TOP - layout_height(layout, name), mirror)
+    device = layout.place(name, left, P_TOP - height, mirror)
     router.from_above(gate, device.gate_contact("bottom"))
     router.from_above(drain, device.strip_contact("drain", "bottom"))
     device.strip_to("source", VREG_RAIL + RAIL_HEIGHT / 2)
     return device
 
 
-_SIZES = {}
-
-
-def layout_width(layout, name):
-    return size_of(layout, name)[0]
-
-
-def layout_height(layout, name):
-    return size_of(layout, name)[1]
-
-
-def size_of(layout, name):
-    if name not in _SIZES:
-        if name not in layout.cells:
-            layout.cells[name] = load_cell(name)
-            layout.library.add(layout.cells[name])
-        ax0, ay0, ax1, ay1 = layer_box(layout.cells[name], "activ")
-        _SIZES[name] = (ax1 - ax0, ay1 - ay0)
-    return _SIZES[name]
-
-
 def half(layout, router, centre, side, nets, gate_load):
     """One side of a delay cell. side -1 is the left half as drawn, +1 its mirror image."""
     mirror = side > 0
     out, inp, tail = nets
-    load = layout_width(layout, "load")
+    load = layout.size("load")[0]
 
     def outer(inner, name):
         # Outer active edge of a device whose inner edge lies `inner` from the centre
-        return centre + side * (inner + layout_width(layout, name))
+        return centre + side * (inner + layout.size(name)[0])
 
     # Loads
     pmos(layout, router, "load", outer(3.6, "load"), mirror, out, out)
@@ -319,7 +306,7 @@ def half(layout, router, centre, side, nets, gate_load):
 
 
 def tail(layout, router, centre, net):
-    width = layout_width(layout, "tail")
+    width = layout.size("tail")[0]
     nmos(layout, router, "tail", centre - width / 2, False, False, net, "VCS", "VSS")
 
 
@@ -337,10 +324,7 @@ def replica(layout, router, centre, tail_net, mirror):
 
 def capacitor(layout, centre, side, net, router):
     """MIM plate under one output, top plate to the output's track, bottom plate to VSS."""
-    cell = layout.cells.get("cap") or load_cell("cap")
-    if "cap" not in layout.cells:
-        layout.cells["cap"] = cell
-        layout.library.add(cell)
+    cell = layout.cell("cap")
     mx0, my0, mx1, my1 = layer_box(cell, "mim")
     tx0, ty0, tx1, ty1 = layer_box(cell, "topmetal1")
     bx0, by0, bx1, by1 = layer_box(cell, "metal5")
@@ -372,10 +356,7 @@ def capacitor(layout, centre, side, net, router):
 
 def rails(layout, router):
     for name, y in (("ptap", VSS_LOW), ("ptap", VSS_HIGH), ("ntap", VREG_RAIL)):
-        cell = layout.cells.get(name) or load_cell(name)
-        if name not in layout.cells:
-            layout.cells[name] = cell
-            layout.library.add(cell)
+        cell = layout.cell(name)
         ax0, ay0, _, _ = layer_box(cell, "activ")
         layout.top.add(gdstk.Reference(cell, (ROW_LEFT - ax0, y - ay0)))
 
@@ -421,7 +402,7 @@ def main():
     # START SWITCH on o1p and its matched switch on o1n, outside the stage 1 loads
     centre = centres["1"]
     for side, drain, gate in ((-1, "o1p", "POR_N"), (+1, "o1n", "VREG")):
-        width = layout_width(layout, "start")
+        width = layout.size("start")[0]
         x = centre - 15.6 - width if side < 0 else centre + 15.6
         pmos(layout, router, "start", x if side < 0 else x + width, side > 0, drain, gate)
 

@@ -35,7 +35,7 @@ def main():
     polygons = top.get_polygons()
     (x0, y0), (x1, y1) = top.bounding_box()
 
-    figure, axes = plt.subplots(figsize=(12, 12 * (y1 - y0) / (x1 - x0) + 0.8), dpi=110)
+    figure, axes = plt.subplots(figsize=(12, 12 * (y1 - y0) / (x1 - x0) + 1.2), dpi=110)
     for key, name, colour in LAYERS:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
         if shapes:
@@ -51,7 +51,7 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=6, fontsize=7, frameon=False)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=len(LAYERS), fontsize=7, frameon=False)
     figure.tight_layout()
     pathlib.Path(arguments.png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.png)

@@ -10,7 +10,8 @@ Every block is hand-written SPICE on the kit's devices, and the wake-up logic is
 co-simulated in ngspice. The compensation adds a process-independent temperature term to the paper's
 threshold sensor: a weak-inversion Delta-VGS current (ptat) is injected into the TPC divider tap and sets
 the gate of the sensor's current source, so that the sensor's process gain grows with temperature as the
-ring needs. Nothing is drawn yet, so every figure below is from the schematic.
+ring needs. The ring core (osc_core) is drawn, but the macro's rows still simulate its schematic, so every
+figure under Results is from the schematic.
 
 ## Block diagram
 
@@ -76,6 +77,38 @@ of samples, and the figure moved from 1.48% to 1.34% when the vtp reset device w
 
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
+## Layout
+
+osc_core is drawn by `layout/osc_core.py` (`make layout`). Every device is one of the kit's PCells, made by
+KLayout in its own run and placed by gdstk, and the script wires this one core in plain coordinates. The core
+is one row, 268.5 by 72.2 um. From left to right it holds a replica half-cell, the dummy on stage 1, stages 1
+to 3, the buffer, the dummy on stage 2 and the second replica half-cell, at a 36 um pitch. Each delay cell is a
+mirrored pair about its tail, and every cell has the same orientation. From the bottom up, the row holds:
+- the six equal cap_cmim plates, under the stage outputs that they load;
+- a substrate-tie rail, the NMOS tier (each 32/8 um tail between its inputs and gate loads) and a second tie
+  rail, so that no N+ area lies more than 17 um from a tie;
+- a channel of 14 Metal3 tracks at a 1.4 um pitch, reached by Metal2 risers from the NMOS devices and Metal4
+  risers from the PMOS devices, with a quiet net between ring nodes;
+- the PMOS loads and the start switches in one n-well, under its VREG tie rail.
+
+Every port is labelled in the top cell (VSS and VREG on their rails, the rest on their tracks).
+`signoff/osc_core.toml` runs the kit's KLayout DRC, LVS through Magic and netgen, the capacitance extraction
+and the ring bench on the extracted netlist. The ring bench feeds VCS and VCTRL from sources through 10 kOhm
+at the replica loop's operating point at tt.
+
+| Check (`signoff run signoff/osc_core.toml`) | Result |
+|---|---|
+| DRC, kit's KLayout deck | no violation |
+| LVS | 68 devices and 8 ports match |
+| Extracted wiring | 538.7 fF, 26 to 31 fF on each ring node |
+| Ring frequency at tt, schematic | 8.056 MHz |
+| Ring frequency at tt, extracted (row ring_freq, 7.4 to 8.6 MHz) | 7.618 MHz |
+
+The wiring lowers the ring by 5.4%, which the macro's 4% window at tt would not absorb once the macro
+simulates the drawn core (see `doc/failures.md`). The wide-metal and LU.b script of our own is not written yet.
+
+![osc_core as drawn](doc/osc_core_layout.png)
+
 ## Set-up and commands
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a run whose
@@ -90,6 +123,8 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. The file there was made before the vtp reset device and with the spread bench's earlier window of cycles 16 to 32 |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md` |
+| `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
+| `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
@@ -108,6 +143,7 @@ takes about 10 minutes and is built only on request.
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
 | core | ptat, tpc, the replica loop and the ring from a 1.2 V rail: the closed-loop frequency and vcomp, then the vcomp that gives 8.000 MHz, searched in at most five steps, and the slope S there | about 1 min |
 | replica | The slope of frequency against VCOMP | about 30 s |
+| ring | osc_core alone, with VCS and VCTRL from sources at the tt operating point: the frequency over 16 periods, on the extracted netlist in `signoff/osc_core.toml` | about 10 s |
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
 
@@ -126,8 +162,9 @@ CPU minute budget is not shown to hold. The pulses bench has to become shorter (
 | `cells/` | One hand-written subcircuit a block, and the top level `lubtick.spice` |
 | `rtl/` | The wake logic and its co-simulation wrapper |
 | `benches/` | Plain ngspice decks |
+| `layout/` | The osc_core layout script and its KLayout PCell helper |
 | `lubtick/` | The measurement (product code) and the kit runner for sizing tables |
 | `scripts/` | Sizing tables, delay table, plots, set-up |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the macro, and osc_core's DRC, LVS and extraction), the locked limits and the pending list |
 | `tests/` | pytest cases, with inputs in `tests/cases/` |
 | `doc/` | Datasheet, design review, design failures |

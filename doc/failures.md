@@ -83,3 +83,11 @@ The figures in this group come from the d2s and wake benches at the corner named
 - `.ci/run` on a clean clone took 44 minutes with the spread bench from the operating point (CI run of commit 9d86b40), against 30. The sign-off starts the benches in the order in which the rows name them, the locked rows first, so the pulses bench's two runs (12 and about 16 minutes on one thread) started 27 minutes in. Including a file with the pulses rows ahead of the locked file did not move them (the next CI run started the clock runs alone), so that file was dropped. The pulses bench has to become shorter, or start its long runs earlier by another means; not yet done.
 - The clock bench at tt took 7.5 CPU minutes alone after the resizing for mismatch, against 4.1 before (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`). The cause was the charge tolerance of 1e-15 C that had been set for every bench to end the "timestep too small" stops of the startup and ptat benches: at ngspice's default of 1e-14 C the same run took 4.85 minutes and gave 7.953 MHz against 7.960 MHz (0.09%). The tighter tolerance is now set in the startup and ptat decks alone; with it there, their runs at slow and fast_highrc finished (`signoff sim signoff/lubtick.toml startup ptat --corner fast_highrc,slow`).
 - After the two mends above, the sign-off's critical path was still the pulses bench: its run at slow takes 12 minutes alone and starts only once the locked rows' 21 clock runs and 30 spread samples have been handed out. The spread bench now stops at the 24th clk_osc rise and measures cycles 8 to 24: over the 30 locked samples each frequency moved by +0.051% (standard deviation 0.018%) against cycles 16 to 32, and sigma/mean from 1.3398% to 1.3434%, at 0.9 instead of 1.4 minutes a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`, both windows on the same netlist). Starting the pulses bench from the operating point, as the spread bench does, failed: ngspice found no DC operating point of the whole macro at slow (gmin and source stepping both failed, also with 1000 iterations and 100 steps each), so the pulses bench still wakes from power-down. A 2 ns step limit instead of 1 ns saved no measurable time on the pulses bench at slow (12.3 against 12.0 minutes) and moved the clock bench's frequency by 0.07% at slow, -40 C, 3.6 V, so the limit stays at 1 ns.
+
+## Layout
+
+The figures in this group come from `signoff run signoff/osc_core.toml` (DRC, LVS, extraction and the ring bench at tt) on the drawn osc_core.
+
+- The first ring bench set VCS at 0.6 V, which was a guess. The tails carried about 1 uA, the ring never swung, and the run gave no figure. VCS and VCTRL now sit at the replica loop's operating point at tt (replica_amp with the osc_core schematic, vcomp at 0.433 V), which is 0.800 and 0.433 V, and the schematic runs at 8.06 MHz there.
+- The kit's DRC deck reported Pin.e and Pin.f_M3. The VSS and VREG pin rectangles started at the row edge, 0.13 um outside the Metal1 of the tie rails, and the POR_N pin ran past the end of its short track. Every pin is now drawn inside its metal.
+- The first drawn core ran at 7.41 MHz on the ring bench, against 8.06 MHz from the schematic (-8.0%). Each ring node carried 30 to 39 fF of extracted wiring, and 6 to 9 fF of that was coupling to its complement on the next Metal3 track 0.5 um away, which the stage sees twice. The tracks now run 0.2 um wide at a 1.4 um pitch, with a quiet net (VCS, VREG, VREP, VCTRL, POR_N) between ring nodes wherever one is left. That gives 26 to 31 fF a node and 7.62 MHz (-5.4%). Most of the rest is the fringe of the 70 to 110 um long tracks that close the ring and reach the dummy on stage 2. The shift is still open, because the macro's schematic runs at 7.96 MHz at tt and would fall to about 7.5 MHz with this core, below the specification's 7.68 MHz. Taking 28 fF off each node, for example with cap_cmim plates of about 3.3 um instead of 5.4 um (estimated from the kit's 1.5 fF/um2, not simulated), would bring it back.
