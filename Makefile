@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout-rules check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout layout-plot layout-rules check test clean
 
 all: setup
 
@@ -54,6 +54,16 @@ macro: setup
 pulse-sweep: $(VENV)/.done cosim
 	$(PYTHON) scripts/pulse_sweep.py
 
+# LAYOUT
+# osc_core from the kit's PCells, one KLayout run each, placed and wired by gdstk.
+layout: build/gds/osc_core.gds
+
+build/gds/osc_core.gds: layout/osc_core.py layout/pcell.py $(VENV)/.done
+	$(PYTHON) layout/osc_core.py
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/osc_core.gds doc/osc_core_layout.png
+
 # LAYOUT RULES
 # LU.b and the wide-metal spacing on the drawn core. A metal that the core does not use must be
 # left out of LAYOUT_METALS, because a listed layer with no shapes fails.
@@ -67,7 +77,7 @@ layout-rules: $(VENV)/.done
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-check: setup test
+check: setup layout test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
