@@ -68,16 +68,16 @@ layout-plot: layout
 # LU.b and the wide-metal spacing on the drawn core. A metal that the core does not use must be
 # left out of LAYOUT_METALS, because a listed layer with no shapes fails.
 LAYOUT_GDS := build/gds/osc_core.gds
-LAYOUT_METALS := Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal2
+LAYOUT_METALS := Metal1 Metal2 Metal3 Metal4 Metal5
 
-layout-rules: $(VENV)/.done
+layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py $(LAYOUT_GDS) osc_core --metals $(LAYOUT_METALS)
 
 # TESTS AND SIGN-OFF
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-check: setup layout test
+check: setup layout layout-rules test
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -28,16 +28,15 @@ xdrv VDD VSS VREG CLK_OSC CLK_EN RDY PD_HV POR_HV CLK_DLY CLK READY out_drv
 xwake CLK_OSC CLK_DLY PD_LV POR_N CLK_EN RDY wake_logic
 
 * WIRE ESTIMATES
-* About 0.2 fF/um on Metal2 to Metal3, for routes across a macro of about 250 um by 200 um.
+* About 0.2 fF/um on Metal2 to Metal3, for routes across a macro of about 250 um by 200 um. VCS, VCTRL
+* and VREP run along the drawn core's row, whose extraction holds more than their estimates did (240, 56
+* and 29 fF), so they have none here. OUTP, OUTN and POR_N keep theirs for the routes to d2s and pd_ctrl.
 Cwire_ib_reg IB_REG VSS 30f
 Cwire_ib_tpc IB_TPC VSS 40f
 Cwire_ib_rep IB_REP VSS 40f
 Cwire_ib_d2s IB_D2S VSS 40f
 Cwire_ib_pd IB_PD VSS 30f
 Cwire_vcomp VCOMP VSS 40f
-Cwire_vcs VCS VSS 40f
-Cwire_vctrl VCTRL VSS 40f
-Cwire_vrep VREP VSS 20f
 Cwire_outp OUTP VSS 20f
 Cwire_outn OUTN VSS 20f
 Cwire_clk_osc CLK_OSC VSS 20f

@@ -10,8 +10,8 @@ XMi1n o1p o3p t1 VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMt1 t1 VCS VSS VSS sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; tail, 10 uA at gm/ID 13, Vdsat 0.15 V under 0.43 V
 XMc1p VSS o1p VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; gate load, inverted over the swing so it tracks Cox
 XMc1n VSS o1n VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; gate load, as stage 1
-Xc1p o1p VSS cap_cmim w=5.4u l=5.4u  ; 90 fF, a fifth of the node
-Xc1n o1n VSS cap_cmim w=5.4u l=5.4u
+Xc1p o1p VSS cap_cmim w=3.4u l=3.4u  ; 18 fF, trimmed so that the drawn wiring takes the rest of the node
+Xc1n o1n VSS cap_cmim w=3.4u l=3.4u
 
 * START SWITCH
 * The ring has one balanced DC point and ngspice's devices are silent, so a ring released from it can rest
@@ -29,8 +29,8 @@ XMi2n o2p o1n t2 VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMt2 t2 VCS VSS VSS sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; tail, as stage 1
 XMc2p VSS o2p VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; gate load, as stage 1
 XMc2n VSS o2n VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; gate load, as stage 1
-Xc2p o2p VSS cap_cmim w=5.4u l=5.4u
-Xc2n o2n VSS cap_cmim w=5.4u l=5.4u
+Xc2p o2p VSS cap_cmim w=3.4u l=3.4u
+Xc2n o2n VSS cap_cmim w=3.4u l=3.4u
 
 * STAGE 3
 XMl3pd o3p o3p VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; diode load, as stage 1
@@ -42,8 +42,8 @@ XMi3n o3p o2n t3 VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMt3 t3 VCS VSS VSS sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; tail, as stage 1
 XMc3p VSS o3p VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; gate load, as stage 1
 XMc3n VSS o3n VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; gate load, as stage 1
-Xc3p o3p VSS cap_cmim w=5.4u l=5.4u
-Xc3n o3n VSS cap_cmim w=5.4u l=5.4u
+Xc3p o3p VSS cap_cmim w=3.4u l=3.4u
+Xc3n o3n VSS cap_cmim w=3.4u l=3.4u
 
 * BUFFER
 XMlbpd OUTP OUTP VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; diode load, as stage 1

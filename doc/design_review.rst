@@ -87,8 +87,11 @@ every millivolt at vcomp is booked through S.
    * - R10
      - The drawn core's checks are in no configuration.
      - high
-     - osc_core gets a layout key and a configuration of kind analog.
-     - Later work (layout issue), listed as pending.
+     - osc_core is drawn (``layout/osc_core.py``), has its layout key in the macro's
+       configuration, and has a configuration of kind analog.
+     - ``signoff run signoff/osc_core.toml`` (DRC, LVS, extraction, row ``ring_freq`` and the
+       planted track-pitch fault), ``make layout-rules`` (LU.b and wide-metal spacing), and every
+       locked row of the macro, which now simulates the extracted core.
    * - R11
      - The stretch rows judged an absolute window.
      - medium

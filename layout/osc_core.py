@@ -26,7 +26,7 @@ VARIANTS = {
     "gate_load": ("nmos", {"w": "5u", "l": "5u", "ng": 1}),
     "dummy_gate_load": ("nmos", {"w": "1.5u", "l": "1.5u", "ng": 1}),
     "tail": ("nmosHV", {"w": "32u", "l": "8u", "ng": 1}),
-    "cap": ("cmim", {"w": "5.4u", "l": "5.4u"}),
+    "cap": ("cmim", {"w": "3.4u", "l": "3.4u"}),
 }
 
 # ROW

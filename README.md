@@ -10,8 +10,8 @@ Every block is hand-written SPICE on the kit's devices, and the wake-up logic is
 co-simulated in ngspice. The compensation adds a process-independent temperature term to the paper's
 threshold sensor: a weak-inversion Delta-VGS current (ptat) is injected into the TPC divider tap and sets
 the gate of the sensor's current source, so that the sensor's process gain grows with temperature as the
-ring needs. The ring core (osc_core) is drawn, but the macro's rows still simulate its schematic, so every
-figure under Results is from the schematic.
+ring needs. The ring core (osc_core) is drawn, and the macro's rows simulate its extraction (capacitance only);
+every other block is still simulated from its schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -101,11 +101,16 @@ at the replica loop's operating point at tt.
 | DRC, kit's KLayout deck | no violation |
 | LVS | 68 devices and 8 ports match |
 | Extracted wiring | 538.7 fF, 26 to 31 fF on each ring node |
-| Ring frequency at tt, schematic | 8.056 MHz |
-| Ring frequency at tt, extracted (row ring_freq, 7.4 to 8.6 MHz) | 7.618 MHz |
+| Ring frequency at tt, extracted (row ring_freq, 7.4 to 8.6 MHz) | 8.120 MHz |
+| LU.b, largest distance of N+ from a substrate tie (`make layout-rules`) | 17.2 um, no violation |
+| Wide-metal spacing (`make layout-rules`) | no wide line, no violation |
+| Planted fault, track pitch typed as 0.4 um | caught by DRC (M3.b) |
 
-The wiring lowers the ring by 5.4%, which the macro's 4% window at tt would not absorb once the macro
-simulates the drawn core (see `doc/failures.md`). The wide-metal and LU.b script of our own is not written yet.
+The first drawn core ran 5.4% below its schematic on the ring bench, from 26 to 31 fF of wiring on each ring
+node. The cap_cmim plates were then trimmed from 5.4 to 3.4 um, so that the wiring takes the capacitance that
+they gave up. The ring bench on the extraction now gives 8.120 MHz, and the macro gives 8.002 MHz at tt, 3.3 V,
+27 C on the extracted core (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3`).
+The cmim share of each output is now about 4%, inside the plan's 25%.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
@@ -126,7 +131,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
-| `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. The core is not drawn yet, so the target fails until it is |
+| `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
 `build/venv` from `requirements.txt`, builds the co-simulated wake logic with Verilator (`make cosim`) and

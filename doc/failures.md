@@ -90,5 +90,5 @@ The figures in this group come from `signoff run signoff/osc_core.toml` (DRC, LV
 
 - The first ring bench set VCS at 0.6 V, which was a guess. The tails carried about 1 uA, the ring never swung, and the run gave no figure. VCS and VCTRL now sit at the replica loop's operating point at tt (replica_amp with the osc_core schematic, vcomp at 0.433 V), which is 0.800 and 0.433 V, and the schematic runs at 8.06 MHz there.
 - The kit's DRC deck reported Pin.e and Pin.f_M3. The VSS and VREG pin rectangles started at the row edge, 0.13 um outside the Metal1 of the tie rails, and the POR_N pin ran past the end of its short track. Every pin is now drawn inside its metal.
-- The first drawn core ran at 7.41 MHz on the ring bench, against 8.06 MHz from the schematic (-8.0%). Each ring node carried 30 to 39 fF of extracted wiring, and 6 to 9 fF of that was coupling to its complement on the next Metal3 track 0.5 um away, which the stage sees twice. The tracks now run 0.2 um wide at a 1.4 um pitch, with a quiet net (VCS, VREG, VREP, VCTRL, POR_N) between ring nodes wherever one is left. That gives 26 to 31 fF a node and 7.62 MHz (-5.4%). Most of the rest is the fringe of the 70 to 110 um long tracks that close the ring and reach the dummy on stage 2. The shift is still open, because the macro's schematic runs at 7.96 MHz at tt and would fall to about 7.5 MHz with this core, below the specification's 7.68 MHz. Taking 28 fF off each node, for example with cap_cmim plates of about 3.3 um instead of 5.4 um (estimated from the kit's 1.5 fF/um2, not simulated), would bring it back.
+- The first drawn core ran at 7.41 MHz on the ring bench, against 8.06 MHz from the schematic (-8.0%). Each ring node carried 30 to 39 fF of extracted wiring, and 6 to 9 fF of that was coupling to its complement on the next Metal3 track 0.5 um away, which the stage sees twice. The tracks now run 0.2 um wide at a 1.4 um pitch, with a quiet net (VCS, VREG, VREP, VCTRL, POR_N) between ring nodes wherever one is left. That gives 26 to 31 fF a node and 7.62 MHz (-5.4%). Most of the rest is the fringe of the 70 to 110 um long tracks that close the ring and reach the dummy on stage 2. The shift is still open, because the macro's schematic runs at 7.96 MHz at tt and would fall to about 7.5 MHz with this core, below the specification's 7.68 MHz. Taking 28 fF off each node, for example with cap_cmim plates of about 3.3 um instead of 5.4 um (estimated from the kit's 1.5 fF/um2, not simulated), would bring it back. The remaining 5.4% was recovered by trimming the cap_cmim plates from 5.4 to 3.4 um (44 to 18 fF): the ring bench on the extraction gave 8.159 MHz at 3.2 um and 8.120 MHz at 3.4 um, and the whole macro 8.002 MHz at tt on the extracted core (clock bench).
 - The first tests of the layout rule script placed every N+ area straight beside its tie, so a copy of the script that grew the ties with KLayout's default sizing instead of a circle passed them all. A case at 45 degrees, 15 um by 15 um from the tie's corner (21.213 um), now holds the distance to Euclidean.
