@@ -77,10 +77,24 @@ layout-rules: layout
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-check: setup layout layout-rules test
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# The configurations run side by side: the macro's takes most of the time, and the core's short checks
+# fit beside its last long runs. Each log is printed once its run has ended.
+check: setup layout test
+	@mkdir -p build/check
+	@status=0; \
+	$(MAKE) --no-print-directory layout-rules > build/check/layout-rules.log 2>&1 & rules=$$!; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/check/$$name.log 2>&1 & echo $$! > build/check/$$name.pid; \
+	done; \
+	wait $$rules || status=1; echo "== make layout-rules"; cat build/check/layout-rules.log; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/check/$$name.pid) || status=1; \
+		echo "== signoff run $$config"; cat build/check/$$name.log; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build
