@@ -11,6 +11,7 @@ EXPECTED_COUNT = 64
 MIN_HIGH_SHARE = 0.45
 RAIL_MARGIN = 0.3
 PULSES_MIN_PERIODS = 6
+FULL_PHASE_TOLERANCE = 1e-9
 
 
 class MeasureError(Exception):
@@ -322,14 +323,100 @@ def spread_figures(traces):
     return {"freq_mhz": 1e-6 / period}, []
 
 
+# GATE FIGURES
+def gate_figures(traces):
+    """CLK pulses over a VREG ramp and over PD edges stepped across the clk_osc edge.
+
+    Any CLK excursion above 10% of the core level before ready first rises is a ramp pulse. After it,
+    a pulse is a full phase when its width lies within FULL_PHASE_TOLERANCE of the median CLK high
+    time of the run, and every other pulse, or an edge that turns back between 10% and 90%, is a runt.
+    The settle margin is the least time from clk_en's last crossing in the cycle before a stepped edge
+    to the rise of clk_dly after that edge.
+    """
+    time, clk, osc = traces["time"], traces["v(clk)"], traces["v(clk_osc)"]
+    half, low, high = CORE_VOLTS / 2, 0.1 * CORE_VOLTS, 0.9 * CORE_VOLTS
+    ready_rises = crossings(time, traces["v(ready)"], half, rising=True)
+    if len(ready_rises) == 0:
+        raise MeasureError("ready never rises, so the end of the ramp is unknown")
+    allowed = ready_rises[0]
+
+    ramp_pulses = int(np.count_nonzero(crossings(time, clk, low, rising=True) < allowed)) + int(clk[0] > low)
+    ramp_peak = float(np.max(clk[time <= allowed]))
+
+    # CLK PULSES AFTER THE RAMP
+    rises = crossings(time, clk, half, rising=True)
+    falls = crossings(time, clk, half, rising=False)
+    rises = rises[rises > allowed]
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            raise MeasureError(f"CLK rises at {rise * 1e6:.4f} us and never falls")
+        widths.append(after[0] - rise)
+    if len(widths) < 2:
+        raise MeasureError(f"only {len(widths)} CLK pulses after ready")
+    widths = np.array(widths)
+    full = float(np.median(widths))
+    partial = int(np.count_nonzero(np.abs(widths - full) > FULL_PHASE_TOLERANCE))
+    after_ramp = time > allowed
+    turned = runts(time[after_ramp], clk[after_ramp], low, high)
+
+    # PD STEPS
+    pd_rises = crossings(time, traces["v(pd_lv)"], half, rising=True)
+    pd_rises = pd_rises[pd_rises > allowed]
+    if len(pd_rises) == 0:
+        raise MeasureError("pd_lv never rises after ready")
+    osc_rises = crossings(time, osc, half, rising=True)
+    delayed_rises = crossings(time, traces["v(clk_dly)"], half, rising=True)
+    enable = traces["v(clk_en)"]
+    enable_edges = np.sort(np.concatenate([crossings(time, enable, half, rising=True),
+                                           crossings(time, enable, half, rising=False)]))
+    offsets, passed, margins = [], [], []
+    for rise in pd_rises:
+        nearest = int(np.argmin(np.abs(osc_rises - rise)))
+        edge, before = osc_rises[nearest], osc_rises[max(nearest - 1, 0)]
+        offsets.append(rise - edge)
+        passed.append(bool(np.any((rises > edge) & (rises < edge + 0.5 * full))))
+        delayed = delayed_rises[delayed_rises > edge]
+        if len(delayed) == 0:
+            raise MeasureError(f"clk_dly never rises after the clk_osc edge at {edge * 1e6:.4f} us")
+        settled = enable_edges[(enable_edges > before) & (enable_edges < delayed[0])]
+        if len(settled):
+            margins.append(delayed[0] - settled[-1])
+    if all(passed) or not any(passed):
+        raise MeasureError("every PD step " + ("passed" if all(passed) else "stopped") + " its clk_osc edge, "
+                           "so the steps do not cross the point where the latch closes")
+    if not margins:
+        raise MeasureError("clk_en never moves before a stepped clk_osc edge")
+    latest_stop = max(offset for offset, went in zip(offsets, passed) if not went)
+    earliest_pass = min(offset for offset, went in zip(offsets, passed) if went)
+
+    figures = {
+        "min_pulse_ns": float(np.min(widths)) * 1e9,
+        "runt_pulses": partial + turned,
+        "ramp_pulses": ramp_pulses,
+        "ramp_peak_mv": ramp_peak * 1e3,
+        "full_phase_ns": full * 1e9,
+        "steps": len(pd_rises),
+        "passed_steps": int(sum(passed)),
+        "first_offset_ns": offsets[0] * 1e9,
+        "last_offset_ns": offsets[-1] * 1e9,
+        "settle_margin_ns": min(margins) * 1e9,
+        "latest_stop_ns": latest_stop * 1e9,
+        "earliest_pass_ns": earliest_pass * 1e9,
+    }
+    return figures, []
+
+
 # COMMAND LINE
 CLOCK_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)", "i(vdd)"]
 PULSES_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)"]
+GATE_TRACES = ["v(clk)", "v(clk_osc)", "v(clk_dly)", "v(clk_en)", "v(pd_lv)", "v(ready)"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print Lubtick's clock figures from an ngspice raw file.")
-    parser.add_argument("kind", choices=["clock", "pulses", "spread"])
+    parser.add_argument("kind", choices=["clock", "pulses", "spread", "gate"])
     parser.add_argument("raw", help="raw file written by the bench")
     parser.add_argument("--rail", action="append", default=[], metavar="TRACE:TOP",
                         help="an amplifier output whose cycles near a rail (0 or TOP volts) are counted")
@@ -342,6 +429,8 @@ def main(argv=None):
             figures, notes = clock_figures(traces, rails)
         elif args.kind == "pulses":
             figures, notes = pulses_figures(read_raw(args.raw, PULSES_TRACES + args.trace))
+        elif args.kind == "gate":
+            figures, notes = gate_figures(read_raw(args.raw, GATE_TRACES))
         else:
             figures, notes = spread_figures(read_raw(args.raw, ["v(xdut.clk_osc)", "v(xdut.por_n)"]))
     except MeasureError as error:

@@ -219,3 +219,113 @@ def test_spread_counts_after_por_n():
 def test_spread_without_por_n_fails():
     with pytest.raises(measure.MeasureError):
         measure.spread_figures(spread_traces(lambda time: np.zeros_like(time)))
+
+
+# GATE BENCH
+def synthetic_gate_raw(folder, **params):
+    """Run the synthetic gate deck with some parameters changed and return its raw file."""
+    deck = (CASES / "synthetic_gate.sp").read_text()
+    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
+    deck = deck.replace(".control", changes + ".control", 1)
+    (folder / "synthetic_gate.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "synthetic_gate.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "gate.raw"
+
+
+def gate_of(raw):
+    return measure.gate_figures(measure.read_raw(raw, measure.GATE_TRACES))
+
+
+@pytest.fixture(scope="module")
+def gate_raw(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    return synthetic_gate_raw(tmp_path_factory.mktemp("gate"))
+
+
+def test_gate_known_answer(gate_raw):
+    figures, _ = gate_of(gate_raw)
+    assert figures["min_pulse_ns"] == pytest.approx(50.0, abs=0.1)
+    assert figures["full_phase_ns"] == pytest.approx(50.0, abs=0.1)
+    assert figures["runt_pulses"] == 0
+    assert figures["ramp_pulses"] == 0
+    assert figures["ramp_peak_mv"] < 1
+    assert figures["steps"] == 4
+    assert figures["passed_steps"] == 2
+    assert figures["first_offset_ns"] == pytest.approx(-1.5, abs=0.05)
+    assert figures["last_offset_ns"] == pytest.approx(1.5, abs=0.05)
+    assert figures["settle_margin_ns"] == pytest.approx(41.5, abs=0.05)
+    assert figures["latest_stop_ns"] == pytest.approx(-0.5, abs=0.05)
+    assert figures["earliest_pass_ns"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_gate_short_pulse_is_a_runt(tmp_path):
+    figures, _ = gate_of(synthetic_gate_raw(tmp_path, runt_height=1.2))
+    assert figures["runt_pulses"] >= 1
+    assert figures["min_pulse_ns"] == pytest.approx(3.0, abs=0.3)
+
+
+def test_gate_low_glitch_is_a_runt(tmp_path):
+    figures, _ = gate_of(synthetic_gate_raw(tmp_path, runt_height=0.4))
+    assert figures["runt_pulses"] == 1
+    assert figures["min_pulse_ns"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_gate_ramp_glitch_is_counted(tmp_path):
+    figures, _ = gate_of(synthetic_gate_raw(tmp_path, ramp_glitch=0.3))
+    assert figures["ramp_pulses"] == 1
+    assert figures["ramp_peak_mv"] == pytest.approx(300, abs=1)
+    assert figures["runt_pulses"] == 0
+
+
+def test_gate_swapped_clock_edges_are_caught(tmp_path):
+    # Inverted, CLK is high before ready, rises 52 ns after each clk_osc edge and ends the run high.
+    traces = measure.read_raw(synthetic_gate_raw(tmp_path, clk_low=1.2, clk_high=0), measure.GATE_TRACES)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_figures(traces)
+
+
+def test_gate_pulse_of_half_the_width_is_measured(tmp_path):
+    figures, _ = gate_of(synthetic_gate_raw(tmp_path, high="25n"))
+    assert figures["min_pulse_ns"] == pytest.approx(25.0, abs=0.1)
+    assert figures["runt_pulses"] == 0
+
+
+def test_gate_steps_that_never_cross_fail(tmp_path):
+    raw = synthetic_gate_raw(tmp_path, first_offset="0.5n")
+    with pytest.raises(measure.MeasureError, match="do not cross"):
+        gate_of(raw)
+
+
+def test_gate_without_ready_fails(gate_raw):
+    traces = measure.read_raw(gate_raw, measure.GATE_TRACES)
+    traces["v(ready)"] = traces["v(ready)"] * 0
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        measure.gate_figures(traces)
+
+
+def test_gate_without_pd_steps_fails(gate_raw):
+    traces = measure.read_raw(gate_raw, measure.GATE_TRACES)
+    traces["v(pd_lv)"] = traces["v(pd_lv)"] * 0
+    with pytest.raises(measure.MeasureError, match="pd_lv never rises"):
+        measure.gate_figures(traces)
+
+
+def test_gate_without_clk_en_edges_fails(gate_raw):
+    traces = measure.read_raw(gate_raw, measure.GATE_TRACES)
+    traces["v(clk_en)"] = np.full_like(traces["v(clk_en)"], 1.2)
+    with pytest.raises(measure.MeasureError, match="clk_en never moves"):
+        measure.gate_figures(traces)
+
+
+def test_gate_truncated_raw_fails(gate_raw, tmp_path):
+    data = gate_raw.read_bytes()
+    cut = tmp_path / "truncated.raw"
+    cut.write_bytes(data[: len(data) // 3])
+    assert measure.main(["gate", str(cut)]) == 1
+
+
+def test_gate_missing_trace_fails(clean_raw):
+    with pytest.raises(measure.MeasureError, match="no trace"):
+        measure.read_raw(clean_raw, measure.GATE_TRACES)
