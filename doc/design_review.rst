@@ -64,7 +64,9 @@ every millivolt at vcomp is booked through S.
      - The AND takes clk_osc delayed by about 2 ns, and the latch is transparent only while both
        copies are low.
      - Built in ``out_drv`` and ``rtl/lubtick_wake.sv``. Bench ``wake`` steps PD across the
-       phases. The gate bench from the kit's cells is later work (pending).
+       phases. Rows ``gate_pulse`` and ``gate_min_pulse`` (bench ``gate`` at slow and fast), where
+       the gate latch is built from the kit's cells and pd_lv is stepped by 0.1 ns from 2 ns
+       before to 3 ns after the clk_osc edge.
    * - R7
      - A 20 ns PD pulse inside a high phase leaves the count at 64, so READY returns at once.
      - high
@@ -115,8 +117,8 @@ every millivolt at vcomp is booked through S.
      - high
      - The gate latch clears while por_n is low, and a VDD-level por (POR_HV) holds CLK and
        READY low through sg13_hv pull-downs.
-     - Built in ``rtl/lubtick_wake.sv``, ``pd_ctrl`` and ``out_drv``. A transistor-level VREG
-       ramp with the latch preset to 1 belongs to the gate bench (pending).
+     - Built in ``rtl/lubtick_wake.sv``, ``pd_ctrl`` and ``out_drv``. Row ``gate_ramp`` (bench
+       ``gate`` at slow and fast), which ramps VREG from 0 with the gate latch preset towards 1.
    * - S3
      - Nothing discharges VREG, so a restart after a short power-down waits for leakage, and
        only the first wake is timed.

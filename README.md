@@ -109,6 +109,7 @@ takes about 10 minutes and is built only on request.
 | core | ptat, tpc, the replica loop and the ring from a 1.2 V rail: the closed-loop frequency and vcomp, then the vcomp that gives 8.000 MHz, searched in at most five steps, and the slope S there | about 1 min |
 | replica | The slope of frequency against VCOMP | about 30 s |
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
+| gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising | about 2 CPU min a run at slow and at fast (`signoff sim signoff/lubtick.toml gate --corner slow,fast -j 2`, 1.9 min of wall time for both) |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
 
 `.ci/run` on a clean clone of commit 8457abe took 47 minutes on 8 cores, above the 30 minute aim of CI. The

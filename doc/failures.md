@@ -49,13 +49,16 @@ The figures in this group come from the core, replica and loop benches at tt unl
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
-The figures in this group come from the d2s and wake benches at the corner named.
+The figures in this group come from the d2s, wake and gate benches at the corner named.
 
 - READY fell only 0.19 ns after CLK at tt, because RDY and CLK_EN leave their latches together. A delay of about 2 ns was added before the READY driver.
 - With a 1/1 um diode, the IB pin of d2s sat only 0.46 V below VREG at fast, too little for a cascoded sink. A 0.5/1 um diode gives 0.555 V.
 - ngspice's vlnggen accepts only .v files and builds in the current folder. The Makefile repeats its steps into `build/cosim`.
 - Verilator gives a NOLATCH warning on an always_latch with a clear, which stops the build. The co-simulation build passes `-Wno-NOLATCH`.
 - The plan made READY = ready AND clk_en while ready clears at once on pd_lv, so READY fell while the last CLK high phase still ran. READY now comes from a second latch with the gate's window (review finding R12).
+- The first gate bench took 4.2 minutes at slow on one thread. It gave each PD step three clock periods after a 5 us lead-in, with a 0.5 ns step limit, and wrote 88,000 time points. The kit's devices cost about 3 ms a time point even in this small circuit. Each step now takes two periods and the lead-in is 2.8 us. The step limit matters little, because most points sit at the clock edges: at 1 ns the run wrote 43,700 points and at 2 ns 36,800, in 170 and 161 s on the loaded machine. The bench uses 1 ns and takes about 2 CPU minutes a run at slow and at fast. A reltol of 1e-3 halved the time again but moved the latch's closing point by about 13 ps and the narrowest pulse by about 20 ps, so the bench keeps the configuration's 1e-4.
+- A gate bench run with no step limit (slow, 12 steps) had not finished after 15 minutes and was stopped. We did not find where ngspice spent the time. The bench keeps the 1 ns limit.
+- A check run of the gate latch with POR_N held high and no preset stopped at 1.33 us at slow with "timestep too small" (trouble with node vdd), while clk_en stood at 0.79 V and VREG was still rising. The latch started balanced, and we did not find why the solver stalled there. With the bench's preset (the storage node 0.1 V above its inverse while VREG is 0) the same check finished and the latch powered up at 1, which is the state that the VREG ramp case needs.
 
 ## Benches and integration
 
