@@ -130,7 +130,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md`. The file there was made before the vtp reset device of tpc, which the block benches hold off |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
-| `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
+| `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made on the schematic of commit 2f33b9a, before the ring core was drawn; every width passed at both corners |
 | `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in

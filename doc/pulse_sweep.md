@@ -12,15 +12,15 @@ passes with no violation and READY within 25 us of every PD fall. Wake 2 is the 
 
 | Corner | PD pulse | Violations | Wake 2 cycles | READY after the pulse (us) | Worst READY (us) | Lowest VREG in the pulse (V) | Result |
 |---|---|---|---|---|---|---|---|
-| slow | 2 ns | 0 | 64 | 9.58 | 21.47 | 1.192 | pass |
-| slow | 20 ns | 0 | 64 | 9.57 | 21.47 | 1.192 | pass |
-| slow | 100 ns | 0 | 64 | 23.07 | 23.07 | 0.217 | pass |
-| slow | 300 ns | 0 | 64 | 22.87 | 22.87 | 0.001 | pass |
-| slow | 1 us | 0 | 64 | 22.17 | 22.17 | 0.000 | pass |
-| slow | 3 us | 0 | 64 | 21.51 | 21.51 | 0.000 | pass |
-| fast | 2 ns | 0 | 64 | 5.78 | 12.22 | 1.194 | pass |
-| fast | 20 ns | 0 | 64 | 5.76 | 12.22 | 1.194 | pass |
-| fast | 100 ns | 0 | 64 | 13.98 | 13.98 | 0.035 | pass |
-| fast | 300 ns | 0 | 64 | 13.78 | 13.78 | 0.001 | pass |
-| fast | 1 us | 0 | 64 | 13.08 | 13.08 | 0.000 | pass |
-| fast | 3 us | 0 | 64 | 12.26 | 12.26 | 0.000 | pass |
+| slow | 2 ns | 0 | 64 | 8.27 | 20.38 | 1.193 | pass |
+| slow | 20 ns | 0 | 64 | 8.26 | 20.38 | 1.193 | pass |
+| slow | 100 ns | 0 | 64 | 21.95 | 21.95 | 0.121 | pass |
+| slow | 300 ns | 0 | 64 | 21.75 | 21.75 | 0.004 | pass |
+| slow | 1 us | 0 | 64 | 21.05 | 21.05 | 0.000 | pass |
+| slow | 3 us | 0 | 64 | 20.43 | 20.43 | -0.000 | pass |
+| fast | 2 ns | 0 | 64 | 7.86 | 16.67 | 1.194 | pass |
+| fast | 20 ns | 0 | 64 | 7.84 | 16.67 | 1.194 | pass |
+| fast | 100 ns | 0 | 64 | 18.54 | 18.54 | 0.106 | pass |
+| fast | 300 ns | 0 | 64 | 18.34 | 18.34 | 0.003 | pass |
+| fast | 1 us | 0 | 64 | 17.64 | 17.64 | -0.000 | pass |
+| fast | 3 us | 0 | 64 | 16.71 | 16.71 | -0.000 | pass |
