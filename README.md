@@ -70,8 +70,8 @@ corners at 3.0 and 3.6 V, -40 and 125 C.
 | Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | 1.49 uA | met |
 <!-- end of results -->
 
-The sign-off ends in SIGNOFF FAIL for the rows of the parts not built yet and for the rows listed as missed in
-`signoff/pending`; `.ci/run` passes because every failure is on that list. The project's own row on i_ptat's
+The sign-off ends in SIGNOFF OPEN: its only failures are the rows of the parts not built yet and the rows
+listed as missed, all in `signoff/pending`, so `.ci/run` passes. The project's own row on i_ptat's
 settling (16 us) is missed after four attempts (see `doc/failures.md`). The frequency sigma is estimated from 30
 samples, so it carries a sampling error of about 13% of itself: a device added to the netlist draws a new set
 of samples, and the figure moved from 1.48% to 1.34% when the vtp reset device was added, and to 1.10% with the
