@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout layout-plot layout-rules check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout layout-plot layout-rules logic check test clean
 
 all: setup
 
@@ -72,6 +72,11 @@ LAYOUT_METALS := Metal1 Metal2 Metal3 Metal4 Metal5
 
 layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py $(LAYOUT_GDS) osc_core --metals $(LAYOUT_METALS)
+
+# WAKE LOGIC
+# The self-checking testbench and the reset test in Icarus, as the logic bench runs them.
+logic:
+	benches/logic.sh
 
 # TESTS AND SIGN-OFF
 test: $(VENV)/.done
