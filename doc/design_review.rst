@@ -66,7 +66,9 @@ every millivolt at vcomp is booked through S.
      - Built in ``out_drv`` and ``rtl/lubtick_wake.sv``. Bench ``wake`` steps PD across the
        phases. Rows ``gate_pulse`` and ``gate_min_pulse`` (bench ``gate`` at slow and fast), where
        the gate latch is built from the kit's cells and pd_lv is stepped by 0.1 ns from 2 ns
-       before to 3 ns after the clk_osc edge.
+       before to 3 ns after the clk_osc edge. The locked ``logic_failures`` row (bench ``logic``)
+       steps PD by 0.5 ns across both clk_osc edges in Icarus, and its planted fault opens the
+       latch on clk_osc alone.
    * - R7
      - A 20 ns PD pulse inside a high phase leaves the count at 64, so READY returns at once.
      - high
@@ -75,7 +77,8 @@ every millivolt at vcomp is booked through S.
      - Built in ``rtl/lubtick_wake.sv`` and ``pd_ctrl``. Rows ``pulses_function`` and
        ``pulses_ready`` (bench ``pulses``) at slow and fast, with PD pulses of 10 and 20 ns in a
        high phase and a count of 64 after each. PD pulses of 2 ns to 3 us at slow and fast in the
-       pulse-width sweep (``make pulse-sweep``), outside CI.
+       pulse-width sweep (``make pulse-sweep``), outside CI. The locked ``logic_failures`` row
+       (bench ``logic``), with PD pulses of 2, 10 and 20 ns in high and in low phases.
    * - R8
      - VDD ramps to 3.6 V in 1 us with PD low and VREG follows VDD.
      - high
@@ -105,7 +108,8 @@ every millivolt at vcomp is booked through S.
      - high
      - READY is taken from a second latch with the gate's window, D = ready, so it falls with
        clk_en after the last full high phase.
-     - Bench ``wake`` and the locked ``function`` rows.
+     - Bench ``wake``, the locked ``function`` rows and the locked ``logic_failures`` row
+       (bench ``logic``), which fails when READY falls while CLK is high.
    * - S1
      - The MOS-only sensor current cancels Kp, so dV = A|Vtp| + B with one free setting, which
        cannot flatten both temperature and a 30 mV threshold shift.
@@ -122,6 +126,8 @@ every millivolt at vcomp is booked through S.
        READY low through sg13_hv pull-downs.
      - Built in ``rtl/lubtick_wake.sv``, ``pd_ctrl`` and ``out_drv``. Row ``gate_ramp`` (bench
        ``gate`` at slow and fast), which ramps VREG from 0 with the gate latch preset towards 1.
+       The locked ``logic_unknowns`` row (bench ``logic``), where Icarus starts the logic with
+       every state bit unknown under por_n, from 16 sets of input levels.
    * - S3
      - Nothing discharges VREG, so a restart after a short power-down waits for leakage, and
        only the first wake is timed.

@@ -131,6 +131,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
+| `make logic` | Runs the wake logic's self-checking testbench and its reset test in Icarus, as the logic bench does |
 | `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
@@ -153,6 +154,7 @@ takes about 10 minutes and is built only on request.
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
 | gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising | about 2 CPU min a run at slow and at fast (`signoff sim signoff/lubtick.toml gate --corner slow,fast -j 2`, 1.9 min of wall time for both) |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
+| logic | The wake logic in Icarus at logic levels: a self-checking testbench over 41 wakes (power-up, PD in a high and a low phase, PD pulses of 2, 10 and 20 ns, PD stepped by 0.5 ns across both clk_osc edges, por_n falling while running), which prints its failures, and a reset test from an unknown state, which prints its unknown outputs. Until the real-number model is used, a small stand-in of the macro drives the logic: clk_osc at 8 MHz, its copy 2 ns later, PD to pd_lv in 1 ns, pd_hv, VREG discharge and the por_n delay | a few seconds (`signoff sim signoff/lubtick.toml logic`, or `make logic`) |
 
 `.ci/run` on a clean clone of commit 05f41d3 took 28.5 minutes on 8 cores (1708 s, the sign-off's
 specification check 1648 s), within the 30 minute aim of CI. Other work shared the machine lightly during that
@@ -166,7 +168,7 @@ pulses bench's two runs start about 17 minutes in, after the 21 clock runs and t
 |---|---|
 | `cells/` | One hand-written subcircuit a block, and the top level `lubtick.spice` |
 | `rtl/` | The wake logic and its co-simulation wrapper |
-| `benches/` | Plain ngspice decks |
+| `benches/` | Plain ngspice decks, and the SystemVerilog testbenches of the wake logic with their run script |
 | `layout/` | The osc_core layout script and its KLayout PCell helper |
 | `lubtick/` | The measurement (product code) and the kit runner for sizing tables |
 | `scripts/` | Sizing tables, delay table, plots, set-up |

@@ -49,7 +49,7 @@ The figures in this group come from the core, replica and loop benches at tt unl
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
-The figures in this group come from the d2s, wake and gate benches at the corner named.
+The figures in this group come from the d2s, wake and gate benches at the corner named, and from the logic bench.
 
 - READY fell only 0.19 ns after CLK at tt, because RDY and CLK_EN leave their latches together. A delay of about 2 ns was added before the READY driver.
 - With a 1/1 um diode, the IB pin of d2s sat only 0.46 V below VREG at fast, too little for a cascoded sink. A 0.5/1 um diode gives 0.555 V.
@@ -59,6 +59,8 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - The first gate bench took 4.2 minutes at slow on one thread. It gave each PD step three clock periods after a 5 us lead-in, with a 0.5 ns step limit, and wrote 88,000 time points. The kit's devices cost about 3 ms a time point even in this small circuit. Each step now takes two periods and the lead-in is 2.8 us. The step limit matters little, because most points sit at the clock edges: at 1 ns the run wrote 43,700 points and at 2 ns 36,800, in 170 and 161 s on the loaded machine. The bench uses 1 ns and takes about 2 CPU minutes a run at slow and at fast. A reltol of 1e-3 halved the time again but moved the latch's closing point by about 13 ps and the narrowest pulse by about 20 ps, so the bench keeps the configuration's 1e-4.
 - A gate bench run with no step limit (slow, 12 steps) had not finished after 15 minutes and was stopped. We did not find where ngspice spent the time. The bench keeps the 1 ns limit.
 - A check run of the gate latch with POR_N held high and no preset stopped at 1.33 us at slow with "timestep too small" (trouble with node vdd), while clk_en stood at 0.79 V and VREG was still rising. The latch started balanced, and we did not find why the solver stalled there. With the bench's preset (the storage node 0.1 V above its inverse while VREG is 0) the same check finished and the latch powered up at 1, which is the state that the VREG ramp case needs.
+- The first reset test counted 70,648 unknown output samples, all in the four starts that hold clk_osc low and stopped under reset, and the logic bench failed once at power-up with READY rising to X (`benches/logic.sh`). The bench gave the logic's inputs their power-up levels in their declarations, which raise no event, so the rise of `clear` from X at time 0 raced the start of the always_ff processes, and the ready flop never saw its clear. With the ring held while por_n is low, no clock edge cleared it either, and the rdy latch passed the X on when por_n rose. The clear is a level in silicon, so the logic is unchanged. Both benches now set the power-up levels after a zero delay, once every process waits on its events. The reset test still finds a missing clear: with ready's asynchronous clear removed it counted 64,008 unknowns, and with rdy's por_n clear removed 2,528.
+- Icarus 13 stops on a variable declared `automatic` inside an initial block ("Overriding the default variable lifetime is not yet supported"). The PD step offset is a module variable.
 
 ## Benches and integration
 
