@@ -114,6 +114,38 @@ The cmim share of each output is now about 4%, inside the plan's 25%.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
+## Wake logic flow
+
+`scripts/flow.py` takes `rtl/lubtick_wake.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts at
+`$FLOW_HOME`) on the ihp-sg13g2 platform with sg13g2_stdcell, into `build/flow`. The settings are in
+`flow/config.mk` and the constraints in `flow/lubtick_wake.sdc`. Yosys reads the RTL with read_slang, and the
+flow repairs timing at both Liberty corners (CORNERS = slow fast). The script then times the routed block with
+`flow/report.tcl`, one Liberty corner per OpenROAD session, on the flow's own OpenRCX extraction and with 5%
+early and late derates. It prints the detailed router's violations (shorts and spacing, plus antenna nets) and
+the worst setup and hold slack at each corner, and it exits non-zero on a failed step or a missing report.
+The command bench `flow` in `signoff/lubtick.toml` runs it once, with no corners of the macro.
+
+The constraints time clk_osc at 100 ns, which covers the fastest clock that the specification's 7% allows,
+with clk_dly as the same clock 2 ns later. The gate latches get a generated clock that opens them at the
+clk_dly fall and closes them at the clk_osc rise, as the window in the RTL does. clk_en and rdy must settle
+before clk_dly rises and must not move until it has fallen. pd_lv and por_n are asynchronous, with a 5 ns bound
+and no hold check.
+
+| Figure (`signoff sim signoff/lubtick.toml flow`) | Row | Result |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Worst setup slack, slow Liberty corner (1.08 V, 125 C) | at least 0 | 1.827 ns |
+| Worst hold slack, slow Liberty corner | at least 0 | 0.375 ns |
+| Worst setup slack, fast Liberty corner (1.32 V, -40 C) | at least 0 | 1.816 ns |
+| Worst hold slack, fast Liberty corner | at least 0 | 0.129 ns |
+
+The block has 32 cells after synthesis (684 um2) in a 70 by 70 um core, and the whole run takes about 65 s of
+wall time on two threads. The worst setup paths are the bounded ones and the ready flop into the latches
+before the window opens, so the figures say little about the 100 ns period itself. Yosys folds the latches'
+clear into their enable and data, so the flow's netlist uses sg13g2_dlhq_1 where the gate bench uses
+sg13g2_dlhrq_1. The Liberty corners are the kit's, not the macro's slow and fast corners. The flow's GDS is not
+checked against the kit's DRC deck, and no LVS is run, because the flow's `make lvs` fails as installed.
+
 ## Set-up and commands
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a run whose
@@ -153,6 +185,7 @@ takes about 10 minutes and is built only on request.
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
 | gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising | about 2 CPU min a run at slow and at fast (`signoff sim signoff/lubtick.toml gate --corner slow,fast -j 2`, 1.9 min of wall time for both) |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
+| flow | The wake logic through the stock OpenROAD flow, with routing violations and slack at both Liberty corners | about 65 s on two threads, once |
 
 `.ci/run` on a clean clone of commit 05f41d3 took 28.5 minutes on 8 cores (1708 s, the sign-off's
 specification check 1648 s), within the 30 minute aim of CI. Other work shared the machine lightly during that
@@ -167,6 +200,7 @@ pulses bench's two runs start about 17 minutes in, after the 21 clock runs and t
 | `cells/` | One hand-written subcircuit a block, and the top level `lubtick.spice` |
 | `rtl/` | The wake logic and its co-simulation wrapper |
 | `benches/` | Plain ngspice decks |
+| `flow/` | The wake logic's flow settings, constraints and timing report |
 | `layout/` | The osc_core layout script and its KLayout PCell helper |
 | `lubtick/` | The measurement (product code) and the kit runner for sizing tables |
 | `scripts/` | Sizing tables, delay table, plots, set-up |

@@ -87,6 +87,13 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - The clock bench at tt took 7.5 CPU minutes alone after the resizing for mismatch, against 4.1 before (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`). The cause was the charge tolerance of 1e-15 C that had been set for every bench to end the "timestep too small" stops of the startup and ptat benches: at ngspice's default of 1e-14 C the same run took 4.85 minutes and gave 7.953 MHz against 7.960 MHz (0.09%). The tighter tolerance is now set in the startup and ptat decks alone; with it there, their runs at slow and fast_highrc finished (`signoff sim signoff/lubtick.toml startup ptat --corner fast_highrc,slow`).
 - After the two mends above, the sign-off's critical path was still the pulses bench: its run at slow takes 12 minutes alone and starts only once the locked rows' 21 clock runs and 30 spread samples have been handed out. The spread bench now stops at the 24th clk_osc rise and measures cycles 8 to 24: over the 30 locked samples each frequency moved by +0.051% (standard deviation 0.018%) against cycles 16 to 32, and sigma/mean from 1.3398% to 1.3434%, at 0.9 instead of 1.4 minutes a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`, both windows on the same netlist). Starting the pulses bench from the operating point, as the spread bench does, failed: ngspice found no DC operating point of the whole macro at slow (gmin and source stepping both failed, also with 1000 iterations and 100 steps each), so the pulses bench still wakes from power-down. A 2 ns step limit instead of 1 ns saved no measurable time on the pulses bench at slow (12.3 against 12.0 minutes) and moved the clock bench's frequency by 0.07% at slow, -40 C, 3.6 V, so the limit stays at 1 ns. With the three changes, `.ci/run` on a clean clone of commit 05f41d3 took 28.5 minutes, the pulses bench's run at slow ending the specification check.
 
+## Wake logic flow
+
+The figures in this group come from `scripts/flow.py` (the flow bench) at the kit's slow and fast Liberty corners.
+
+- The first floorplan, a 55 um square core, stopped in the power grid with PDN-0185. The platform's TopMetal2 straps need 13.6 um of offset and 40 um of strap width, and the core had 52.9 um after it snapped to the rows. The core is now 70 um square.
+- The first routed block read exactly 0.000 ns of setup slack at both corners, with a warning that both latch enables carried two clocks. The timer checked each gate latch against clk_osc as well, which opened it at the clk_osc fall, 2 ns before the window really opens. The ready flop's data arrived 1 ns after that edge, so the latch borrowed time and the slack read zero. A generated clock on the latch enables now opens them at the clk_dly fall and closes them at the clk_osc rise. The warning is gone, and the setup slack is 1.827 ns at slow and 1.816 ns at fast.
+
 ## Layout
 
 The figures in this group come from `signoff run signoff/osc_core.toml` (DRC, LVS, extraction and the ring bench at tt) on the drawn osc_core.
