@@ -82,9 +82,11 @@ logic:
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side: the macro's takes most of the time, and the core's short checks
-# fit beside its last long runs. Each log is printed once its run has ended.
-check: setup layout test
+# The set-up, the layout and the tests are made side by side, and so are the configurations: the macro's
+# takes most of the time, and the core's short checks fit beside its last long runs. Each log is printed
+# once its run has ended.
+check:
+	$(MAKE) --no-print-directory -j4 setup layout test
 	@mkdir -p build/check
 	@status=0; \
 	$(MAKE) --no-print-directory layout-rules > build/check/layout-rules.log 2>&1 & rules=$$!; \
