@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep layout layout-plot layout-rules check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep model-fits model-sweep model-cycling layout layout-plot layout-rules check test clean
 
 all: setup
 
@@ -53,6 +53,21 @@ macro: setup
 # The results, failures included, go into doc/pulse_sweep.md.
 pulse-sweep: $(VENV)/.done cosim
 	$(PYTHON) scripts/pulse_sweep.py
+
+# MODEL RECORDS
+# The model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's 1 K temperature
+# sweep and its power cycling from those fits, into doc/.
+MODEL_RUNS := build/model_records
+MODEL_RUN := signoff sim signoff/lubtick.toml model --corner tt,slow,fast --at temp=-40,27,125 -j 2 --out $(MODEL_RUNS)
+
+model-fits: $(VENV)/.done
+	$(MODEL_RUN)
+
+model-sweep: model-fits
+	$(PYTHON) scripts/model_records.py sweep $(MODEL_RUNS) --command "$(MODEL_RUN)"
+
+model-cycling: model-fits
+	$(PYTHON) scripts/model_records.py cycling $(MODEL_RUNS) --command "$(MODEL_RUN)"
 
 # LAYOUT
 # osc_core from the kit's PCells, one KLayout run each, placed and wired by gdstk.

@@ -1,0 +1,40 @@
+Lubtick model fit: replica loop and running ring, from a forced vcomp
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vreg vreg_src 0 @VREG@
+Rreg vreg_src vreg 2
+Creg vreg 0 20p  ; regulator output capacitor
+Irep ib_rep 0 2u
+
+* VCOMP SOURCE, with about the closed-loop output resistance of tpc
+Vcomp vcomp_src 0 @VCOMP_LOW@
+Rcomp vcomp_src vcomp 10k
+
+* RING START, as por_n releases it
+Vpor por_src 0 PWL(0 0 50n 0 51n 1.2)
+Rpor por_src por_n 1k
+
+* CORE
+Xrep vdd 0 vreg ib_rep vcomp vrep vcs vctrl replica_amp
+Xosc vreg 0 vcs vctrl vrep outp outn por_n osc_core
+
+* D2S INPUT LOAD
+XMlp 0 outp 0 0 sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMln 0 outn 0 0 sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+.control
+save v(outp) v(outn)
+tran 1n 7u 0 1n
+let vdiff = v(outp) - v(outn)
+meas tran ta when vdiff=0.1 rise=16
+meas tran tb when vdiff=0.1 rise=40
+let freq = 24 / (tb - ta)
+echo "freq_low_hz = $&freq"
+alter vcomp_src dc = @VCOMP_HIGH@
+tran 1n 7u 0 1n
+let vdiff = v(outp) - v(outn)
+meas tran tc when vdiff=0.1 rise=16
+meas tran td when vdiff=0.1 rise=40
+let freq = 24 / (td - tc)
+echo "freq_high_hz = $&freq"
+.endc

@@ -1,0 +1,97 @@
+import shutil
+
+import pytest
+
+from lubtick import model
+
+
+def test_quadratic_recovers_known_coefficients():
+    law = lambda temp: 0.5 - 1.2e-3 * (temp - 27) + 4e-6 * (temp - 27) ** 2
+    points = [(temp, law(temp)) for temp in (-40, 27, 125)]
+    c0, c1, c2 = model.anchored_quadratic(points, 27)
+    assert c0 == pytest.approx(0.5, abs=1e-12)
+    assert c1 == pytest.approx(-1.2e-3, rel=1e-9)
+    assert c2 == pytest.approx(4e-6, rel=1e-9)
+
+
+def test_quadratic_holds_the_anchor_exactly():
+    points = [(-40, 1.0), (27, 2.0), (60, 2.5), (125, 1.5)]
+    c0, _, _ = model.anchored_quadratic(points, 60)
+    assert c0 == 2.5
+
+
+def test_quadratic_refuses_too_few_points():
+    with pytest.raises(model.ModelError):
+        model.anchored_quadratic([(27, 1.0), (125, 2.0)], 27)
+    with pytest.raises(model.ModelError):
+        model.anchored_quadratic([(-40, 1.0), (125, 2.0), (0, 3.0)], 27)
+
+
+def test_square_law_recovers_known_device():
+    k, threshold = 2e-5, 0.35
+    current = lambda drive: k * (drive - threshold) ** 2
+    fitted_k, fitted_threshold = model.square_law(0.70, current(0.70), 0.75, current(0.75))
+    assert fitted_k == pytest.approx(k, rel=1e-9)
+    assert fitted_threshold == pytest.approx(threshold, rel=1e-9)
+
+
+def test_square_law_catches_swapped_currents():
+    current = lambda drive: 2e-5 * (drive - 0.35) ** 2
+    with pytest.raises(model.ModelError):
+        model.square_law(0.70, current(0.75), 0.75, current(0.70))
+    with pytest.raises(model.ModelError):
+        model.square_law(0.70, 0.0, 0.75, current(0.75))
+
+
+def test_swing_follows_the_tpc_equation():
+    params = {"t0_c": 27.0, "vreg_v": 1.2, "k_div": 1.767, "rl_rg": 0.32, "rl_rp": 5.0, "sen_vreg": 0.1,
+              "sen_0": 0.40, "sen_1": -1e-3, "sen_2": 0.0, "off_0": 1e-3, "off_1": 0.0, "off_2": 0.0,
+              "ptat_0": 1.4, "ptat_1": 0.0, "ptat_2": 0.0}
+    expected = 1.767 * (0.40 - 1e-3) + 5.0 * 1.4 * model.thermal_voltage(27.0) - 0.32 * 1.2
+    assert model.swing(params, 1.2, 27.0) == pytest.approx(expected, rel=1e-12)
+    hotter = model.swing(params, 1.2, 37.0) - expected
+    assert hotter == pytest.approx(1.767 * -1e-2 + 5.0 * 1.4 * 10 * model.BOLTZMANN / model.CHARGE, rel=1e-9)
+
+
+def test_resistor_copies_take_the_geometry_from_the_netlist():
+    netlist = (".subckt tpc A B\nXRl A B VSS rppd w=1u l=101.38u b=10  ; Rl\nXRu A B VSS rppd w=1u l=99.72u b=24\n.ends tpc\n"
+               ".subckt other A\nXRl A 0 0 rppd w=9u l=9u b=0\n.ends other\n")
+    lines, prints = model.resistor_copies(netlist, "tpc", ["XRl", "XRu"])
+    assert "rppd w=1u l=101.38u b=10" in lines and "w=9u" not in lines
+    assert "r_tpc_xru" in prints
+    with pytest.raises(model.ModelError):
+        model.resistor_copies(netlist, "tpc", ["XRg"])
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = {"vreg_v": 1.19876, "cring_1": -2.5e-13}
+    path = tmp_path / "model.plusargs"
+    path.write_text("\n".join(model.plusargs(params)) + "\n")
+    assert model.read_params(path) == pytest.approx(params, rel=1e-8)
+
+
+def test_model_refuses_a_missing_parameter(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    program = model.compile_model(tmp_path)
+    with pytest.raises(model.ModelError, match="t0_c"):
+        model.run_model(program, {}, 3.3, 27.0)
+
+
+def test_model_runs_at_its_own_equation(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    params = {"t0_c": 27.0, "vreg_v": 1.2, "vreg_good_v": 0.6, "vreg_fall_us": 1.0, "bias_us": 2.0, "soft_us": 2.0,
+              "ptat_us": 3.0, "por_us": 4.0, "k_div": 1.0, "rl_rg": 0.0, "rl_rp": 0.0, "sen_vreg": 0.0}
+    params |= {f"{name}_{order}": 0.0 for name in ("sen", "off", "ptat", "beta", "vt", "vtn", "ktail") for order in (0, 1, 2)}
+    params |= {"sen_0": 0.75, "beta_0": 2e-5, "vt_0": 0.35, "vtn_0": 0.5, "ktail_0": 1e-4, "cring_0": 1e-13,
+               "cring_1": 0.0, "dv_0": 0.75}
+    lines = model.run_model(model.compile_model(tmp_path), params, 3.3, 27.0)
+    found = model.parse_output(lines)
+    expected_mhz = 2e-5 * 0.4 ** 2 / (2 * 3 * 1e-13 * 0.75) / 1e6
+    assert found["model_freq_mhz"] == pytest.approx(expected_mhz, rel=1e-4)
+    assert found["model_vcomp_v"] == pytest.approx(0.45, abs=1e-9)
+    assert found["model_cycles"] == 64
+    assert found["model_violations"] == 0
+    # bias 2 us, ptat 3 us after it, por_n 4 us later, then 64 cycles and one more fall
+    assert found["model_ready_us"] == pytest.approx(9.0 + 64 / expected_mhz, abs=0.1)

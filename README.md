@@ -77,6 +77,45 @@ of samples, and the figure moved from 1.48% to 1.34% when the vtp reset device w
 
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
+## Real-number model
+
+`rtl/lubtick_model.sv` models the whole macro in SystemVerilog with real numbers, for Icarus and Verilator
+(no synthesis). It follows the compensation equations of the circuit, and its parameters are fitted at one
+corner at a time from block simulations by the model bench. It instantiates `rtl/lubtick_wake.sv` as it is,
+so the count, the gate latches and READY are the real logic.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| vdd | input | real | Supply in volts. Below 2 V the regulator stays off |
+| temp | input | real | Junction temperature in C |
+| pd | input | logic | Power-down, active high, asynchronous |
+| clk | output | logic | Gated clock, full high phases only |
+| ready | output | logic | High while the clock is valid |
+
+The model computes, at every half period of the ring and every 10 ns of the supply states:
+- tpc: dV = k (s - v_os) + Rl i_ptat - (Rl/Rg) VREG, with k = 1 + Rl/Ru + Rl/Rg, s the sensor's Vsg in weak
+  inversion (with its small VREG dependence through the sensor current), v_os the systematic input offset of
+  OPA2 and i_ptat = g Ut / Rp;
+- the replica loop: vcomp = VREG - dV, and the tail current I = beta (dV - Vt)^2 that both loads pass at the
+  replica's low level, with VCS = Vtn + sqrt(I / K);
+- the ring: f = I / (2 N C dV), with N = 3 and C the charge per volt of one output, linear in dV;
+- the wake-up: the bias, the VREG soft start, ptat_good and the por_n delay, each timed from the sequence deck,
+  then the 64-cycle count of the wake logic and the gate, with clk_osc delayed by 2 ns as in out_drv;
+- power-down: pd_hv is set while PD is high and clk_en low and held until VREG falls below the detector,
+  and VREG falls with the time constant fitted from the sequence deck.
+
+s, v_os, g, beta, Vt, Vtn and K are each fitted as c0 + c1 dT + c2 dT^2 around the corner's temperature from DC
+runs at -40, 27 and 125 C (and the corner's own). The resistor ratios come from copies of the netlist's own
+rppd devices, and C from two ring transients 15 mV either side of the vcomp that the fitted TPC equation gives.
+The parameters reach the model as plusargs (`+name=value`), one a line in `model.plusargs` of each model bench
+run. The model stops with a fatal error when one is missing, so a logic bench passes the file of a run.
+
+The model bench (`scripts/model_bench.py`, decks in `benches/model/`) runs at each corner, in order: the wake
+sequence of bias, regulator, pd_ctrl, ptat and tpc; ptat and tpc at DC; the replica loop with the held ring at
+DC; the running ring at the two vcomp values; and the closed loop of ptat, tpc, the replica loop and the ring at
+the sequence deck's VREG, which gives the transistors' frequency. It then runs the model in Icarus for one wake
+and 64 CLK cycles and prints `freq_error_pct`, the model's frequency against the transistors'.
+
 ## Layout
 
 osc_core is drawn by `layout/osc_core.py` (`make layout`). Every device is one of the kit's PCells, made by
