@@ -14,7 +14,6 @@ module lubtick_model (
   localparam real Charge    = 1.602176634e-19;
   localparam real Kelvin    = 273.15;
   localparam real Stages    = 3.0;   // delay cells in the ring
-  localparam real Tails     = 9.0;   // tails on VCS: ring, buffer, dummies, replicas, VCTRL copy
   localparam real TickNs    = 10.0;  // time step of the supply and start-up states
   localparam real DelayNs   = 2.0;   // out_drv's delay chain on clk_osc and READY
   localparam real VddOn     = 2.0;   // the regulator's headroom check releases near this VDD
@@ -83,7 +82,7 @@ module lubtick_model (
 
   // ANALOG STATE
   real  vreg;     // internal 1.2 V rail
-  real  soft;     // soft-start reference
+  real  soft_ref; // soft-start reference
   real  sensor;   // sensor Vsg, s
   real  iptat_v;  // Rl i_ptat
   real  dv;       // swing VREG - vcomp
@@ -129,7 +128,7 @@ module lubtick_model (
   // detector, so it can never hold the analog on by itself.
   assign pd_lv = pd;
 
-  always @(pd or clk_en or vreg_good)
+  always_latch
     if (pd && !clk_en)
       pd_hv = 1'b1;
     else if (!vreg_good)
@@ -138,7 +137,7 @@ module lubtick_model (
   // SUPPLY AND START-UP
   initial begin
     vreg      = 0.0;
-    soft      = 0.0;
+    soft_ref  = 0.0;
     bias_good = 1'b0;
     vreg_good = 1'b0;
     ptat_good = 1'b0;
@@ -161,13 +160,13 @@ module lubtick_model (
 
     // The pass device only sources, so the rail falls with its loads while the soft start restarts.
     if (bias_good) begin
-      soft = soft + vreg_v * TickNs / (1e3 * soft_us);
-      if (soft > vreg_v) soft = vreg_v;
+      soft_ref = soft_ref + vreg_v * TickNs / (1e3 * soft_us);
+      if (soft_ref > vreg_v) soft_ref = vreg_v;
     end else begin
-      soft = 0.0;
+      soft_ref = 0.0;
     end
     vreg = vreg * $exp(-TickNs / (1e3 * vreg_fall_us));
-    if (soft > vreg) vreg = soft;
+    if (soft_ref > vreg) vreg = soft_ref;
     vreg_good = vreg > vreg_good_v;
 
     if (!bias_good) begin
@@ -204,7 +203,9 @@ module lubtick_model (
     end
     settle_analog();
     if (freq_hz > 0.0) begin
+      /* verilator lint_off ZERODLY */
       #(0.5e9 / freq_hz);
+      /* verilator lint_on ZERODLY */
       clk_osc = por_n ? ~clk_osc : 1'b0;
     end else begin
       #(TickNs);

@@ -6,7 +6,7 @@ module model_tb;
   localparam int  SkipCycles    = 8;
   localparam int  CountCycles   = 64;
   localparam int  ReadyTicks    = 10000;      // 100 us of 10 ns steps
-  localparam real RunLimitNs    = 2.0e6;
+  localparam real RunLimitNs    = 5.0e6;      // the sweep needs about 1.6 ms
 
   real widths[8] = '{2.0, 10.0, 20.0, 100.0, 300.0, 1000.0, 3000.0, 20000.0};  // PD pulses (ns)
 

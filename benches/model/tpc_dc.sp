@@ -19,12 +19,12 @@ Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 tpc
 op
 let sensor = v(vreg) - v(xtpc.vtp)
 let offset = v(iptat) - v(xtpc.vtp)
-let iptat = i(vptat)
-let vcomp = v(vcomp)
+let ip = i(vptat)
+let vc = v(vcomp)
 echo "sensor_v = $&sensor"
 echo "offset_v = $&offset"
-echo "iptat_a = $&iptat"
-echo "vcomp_v = $&vcomp"
+echo "iptat_a = $&ip"
+echo "vcomp_v = $&vc"
 @RESISTOR_PRINTS@
 alter vreg_src dc = @VREG_HIGH@
 op

@@ -167,6 +167,8 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. The file there was made before the vtp reset device and with the spread bench's earlier window of cycles 16 to 32 |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md`. The file there was made before the vtp reset device of tpc, which the block benches hold off |
+| `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
+| `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made before the VCOMP pull-up and the last ptat, tpc and regulator sizing, and has not been made again since |
@@ -204,10 +206,10 @@ pulses bench's two runs start about 17 minutes in, after the 21 clock runs and t
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written subcircuit a block, and the top level `lubtick.spice` |
-| `rtl/` | The wake logic and its co-simulation wrapper |
-| `benches/` | Plain ngspice decks |
+| `rtl/` | The wake logic, its co-simulation wrapper and the real-number model of the macro |
+| `benches/` | Plain ngspice decks, and in `benches/model/` the model bench's block decks and the model's Icarus testbench |
 | `layout/` | The osc_core layout script and its KLayout PCell helper |
-| `lubtick/` | The measurement (product code) and the kit runner for sizing tables |
+| `lubtick/` | The measurement and the model's fits (product code), and the kit runner for sizing tables |
 | `scripts/` | Sizing tables, delay table, plots, set-up |
 | `signoff/` | The sign-off configurations (the macro, and osc_core's DRC, LVS and extraction), the locked limits and the pending list |
 | `tests/` | pytest cases, with inputs in `tests/cases/` |
