@@ -23,13 +23,13 @@ XMln 0 outn 0 0 sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 .control
 op
-let icore = -i(vreg_src)
+let icore = -i(vreg)
 let gate = v(vcs)
 echo "icore_low_a = $&icore"
 echo "vcs_low_v = $&gate"
-alter vcomp_src dc = @VCOMP_HIGH@
+alter vcomp dc = @VCOMP_HIGH@
 op
-let icore = -i(vreg_src)
+let icore = -i(vreg)
 let gate = v(vcs)
 echo "icore_high_a = $&icore"
 echo "vcs_high_v = $&gate"

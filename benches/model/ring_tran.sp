@@ -30,7 +30,7 @@ meas tran ta when vdiff=0.1 rise=16
 meas tran tb when vdiff=0.1 rise=40
 let freq = 24 / (tb - ta)
 echo "freq_low_hz = $&freq"
-alter vcomp_src dc = @VCOMP_HIGH@
+alter vcomp dc = @VCOMP_HIGH@
 tran 1n 7u 0 1n
 let vdiff = v(outp) - v(outn)
 meas tran tc when vdiff=0.1 rise=16

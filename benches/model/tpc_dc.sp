@@ -26,7 +26,7 @@ echo "offset_v = $&offset"
 echo "iptat_a = $&ip"
 echo "vcomp_v = $&vc"
 @RESISTOR_PRINTS@
-alter vreg_src dc = @VREG_HIGH@
+alter vreg dc = @VREG_HIGH@
 op
 let sensor = v(vreg) - v(xtpc.vtp)
 echo "sensor_high_v = $&sensor"
