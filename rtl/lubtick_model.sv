@@ -28,7 +28,7 @@ module lubtick_model (
   real ptat_0, ptat_1, ptat_2;
   real beta_0, beta_1, beta_2, vt_0, vt_1, vt_2;
   real vtn_0, vtn_1, vtn_2, ktail_0, ktail_1, ktail_2;
-  real cring_0, cring_1, dv_0;
+  real cring_0, cring_1, cring_2, cslope_0, cslope_1, cslope_2, dv_0;
 
   function real fitted(input string name);
     real value;
@@ -73,6 +73,10 @@ module lubtick_model (
     ktail_2      = fitted("ktail_2");
     cring_0      = fitted("cring_0");
     cring_1      = fitted("cring_1");
+    cring_2      = fitted("cring_2");
+    cslope_0     = fitted("cslope_0");
+    cslope_1     = fitted("cslope_1");
+    cslope_2     = fitted("cslope_2");
     dv_0         = fitted("dv_0");
   end
 
@@ -114,7 +118,7 @@ module lubtick_model (
     if (overdrive > 0.0 && vreg > 0.5 * vreg_v) begin
       itail   = poly(beta_0, beta_1, beta_2, dt) * overdrive * overdrive;
       vcs     = poly(vtn_0, vtn_1, vtn_2, dt) + $sqrt(itail / poly(ktail_0, ktail_1, ktail_2, dt));
-      cap     = cring_0 + cring_1 * (dv - dv_0);
+      cap     = poly(cring_0, cring_1, cring_2, dt) + poly(cslope_0, cslope_1, cslope_2, dt) * (dv - dv_0);
       freq_hz = itail / (2.0 * Stages * cap * dv);
     end else begin
       itail   = 0.0;

@@ -73,36 +73,36 @@ def main():
     for name, points in (("sen", sensor), ("off", offset), ("ptat", gain)):
         params |= dict(zip((f"{name}_0", f"{name}_1", f"{name}_2"), anchored_quadratic(points, t0)))
 
-    # RING AND REPLICA LOOP AT DC
-    # Both are taken 15 mV either side of the vcomp that the TPC equation gives at this corner.
-    predicted = vreg - swing(params, vreg, t0)
-    vcomp_low, vcomp_high = predicted - VCOMP_STEP, predicted + VCOMP_STEP
-    dv_low, dv_high = vreg - vcomp_low, vreg - vcomp_high
-    tokens = {"VREG": f"{vreg:.6f}", "VCOMP_LOW": f"{vcomp_low:.6f}", "VCOMP_HIGH": f"{vcomp_high:.6f}"}
-    load, tail = {"beta": [], "vt": []}, {"vtn": [], "ktail": []}
+    # RING AND REPLICA LOOP
+    # At each temperature the ring is taken 15 mV either side of the vcomp that the TPC equation gives
+    # there: held by its start switch at DC for the load and tail laws, and running for the charge per volt.
+    # The charge per volt moves by about 8% from -40 to 125 C, because the gate loads' inversion over the
+    # swing follows their threshold, so it is fitted at every temperature like the DC laws.
+    dv_0 = swing(params, vreg, t0)
+    fits = {name: [] for name in ("beta", "vt", "vtn", "ktail", "cring", "cslope")}
     for temp in temps:
+        predicted = vreg - swing(params, vreg, temp)
+        vcomp_low, vcomp_high = predicted - VCOMP_STEP, predicted + VCOMP_STEP
+        dv_low, dv_high = vreg - vcomp_low, vreg - vcomp_high
+        tokens = {"VREG": f"{vreg:.6f}", "VCOMP_LOW": f"{vcomp_low:.6f}", "VCOMP_HIGH": f"{vcomp_high:.6f}"}
         values = run_deck(f"ring_dc_{temp:g}", deck_text("ring_dc.sp", header, netlist, temp, tokens), folder, temp)
         i_low, i_high, vcs_low, vcs_high = need(values, ["icore_low_a", "icore_high_a", "vcs_low_v", "vcs_high_v"],
                                                 f"ring DC deck at {temp:g} C")
         i_low, i_high = i_low / TAILS, i_high / TAILS
         beta, vt = square_law(dv_high, i_high, dv_low, i_low)
         ktail, vtn = square_law(vcs_high, i_high, vcs_low, i_low)
-        load["beta"].append((temp, beta))
-        load["vt"].append((temp, vt))
-        tail["vtn"].append((temp, vtn))
-        tail["ktail"].append((temp, ktail))
-        if temp == t0:
-            tails_t0 = (i_low, i_high)
-    for name, points in (load | tail).items():
-        params |= dict(zip((f"{name}_0", f"{name}_1", f"{name}_2"), anchored_quadratic(points, t0)))
 
-    # RING CAPACITANCE
-    values = run_deck("ring_tran", deck_text("ring_tran.sp", header, netlist, t0, tokens), folder, t0)
-    f_low, f_high = need(values, ["freq_low_hz", "freq_high_hz"], "ring transient deck")
-    cap_low = tails_t0[0] / (2 * STAGES * f_low * dv_low)
-    cap_high = tails_t0[1] / (2 * STAGES * f_high * dv_high)
-    params |= {"dv_0": (dv_low + dv_high) / 2, "cring_0": (cap_low + cap_high) / 2,
-               "cring_1": (cap_high - cap_low) / (dv_high - dv_low)}
+        values = run_deck(f"ring_tran_{temp:g}", deck_text("ring_tran.sp", header, netlist, temp, tokens), folder, temp)
+        f_low, f_high = need(values, ["freq_low_hz", "freq_high_hz"], f"ring transient deck at {temp:g} C")
+        cap_low = i_low / (2 * STAGES * f_low * dv_low)
+        cap_high = i_high / (2 * STAGES * f_high * dv_high)
+        slope = (cap_high - cap_low) / (dv_high - dv_low)
+        cap = (cap_low + cap_high) / 2 + slope * (dv_0 - (dv_low + dv_high) / 2)
+        for name, value in zip(fits, (beta, vt, vtn, ktail, cap, slope)):
+            fits[name].append((temp, value))
+    params["dv_0"] = dv_0
+    for name, points in fits.items():
+        params |= dict(zip((f"{name}_0", f"{name}_1", f"{name}_2"), anchored_quadratic(points, t0)))
 
     # TRANSISTORS IN CLOSED LOOP
     values = run_deck("core_tran", deck_text("core_tran.sp", header, netlist, t0, {"VREG": f"{vreg:.6f}"}), folder, t0)

@@ -83,9 +83,10 @@ def test_model_runs_at_its_own_equation(tmp_path):
         pytest.fail("iverilog is not installed")
     params = {"t0_c": 27.0, "vreg_v": 1.2, "vreg_good_v": 0.6, "vreg_fall_us": 1.0, "bias_us": 2.0, "soft_us": 2.0,
               "ptat_us": 3.0, "por_us": 4.0, "k_div": 1.0, "rl_rg": 0.0, "rl_rp": 0.0, "sen_vreg": 0.0}
-    params |= {f"{name}_{order}": 0.0 for name in ("sen", "off", "ptat", "beta", "vt", "vtn", "ktail") for order in (0, 1, 2)}
+    params |= {f"{name}_{order}": 0.0 for name in ("sen", "off", "ptat", "beta", "vt", "vtn", "ktail", "cring", "cslope")
+               for order in (0, 1, 2)}
     params |= {"sen_0": 0.75, "beta_0": 2e-5, "vt_0": 0.35, "vtn_0": 0.5, "ktail_0": 1e-4, "cring_0": 1e-13,
-               "cring_1": 0.0, "dv_0": 0.75}
+               "dv_0": 0.75}
     lines = model.run_model(model.compile_model(tmp_path), params, 3.3, 27.0)
     found = model.parse_output(lines)
     expected_mhz = 2e-5 * 0.4 ** 2 / (2 * 3 * 1e-13 * 0.75) / 1e6

@@ -6,6 +6,7 @@ module model_tb;
   localparam int  SkipCycles    = 8;
   localparam int  CountCycles   = 64;
   localparam int  ReadyTicks    = 10000;      // 100 us of 10 ns steps
+  localparam int  FallTicks     = 200;        // 1 ns steps
   localparam real RunLimitNs    = 5.0e6;      // the sweep needs about 1.6 ms
 
   real widths[8] = '{2.0, 10.0, 20.0, 100.0, 300.0, 1000.0, 3000.0, 20000.0};  // PD pulses (ns)
@@ -61,8 +62,10 @@ module model_tb;
 
   task automatic wake(output real ready_us);
     int tick;
-    pd = 1'b0;
-    wake_ns = $realtime;
+    if (pd) begin
+      pd = 1'b0;
+      wake_ns = $realtime;
+    end
     for (tick = 0; tick < ReadyTicks && !ready; tick++)
       #10;
     if (!ready)
@@ -81,6 +84,7 @@ module model_tb;
   // PD goes high for width_ns, 10 ns after a CLK rise (high phase) or 30 ns after a CLK fall (low phase).
   task automatic power_cycle(input real width_ns, input bit low_phase);
     real ready_us;
+    bit  fell;
     if (low_phase)
       @(negedge clk) #30;
     else
@@ -88,6 +92,17 @@ module model_tb;
     pd = 1'b1;
     #(width_ns);
     cycles = 0;
+
+    // After a short pulse in a high phase, READY falls only when the gate closes at the end of the phase.
+    pd = 1'b0;
+    wake_ns = $realtime;
+    fell = 1'b0;
+    for (int tick = 0; tick < FallTicks && !fell; tick++) begin
+      fell = !ready;
+      #1;
+    end
+    if (!fell)
+      $fatal(1, "model_tb: READY did not fall after a PD pulse of %0.1f ns", width_ns);
     wake(ready_us);
     $display("cycle %0.1f %0d %.4f %0d %0d", width_ns, low_phase, ready_us, cycles, violations);
     repeat (16) @(posedge clk);

@@ -95,3 +95,11 @@ The figures in this group come from `signoff run signoff/osc_core.toml` (DRC, LV
 - The kit's DRC deck reported Pin.e and Pin.f_M3. The VSS and VREG pin rectangles started at the row edge, 0.13 um outside the Metal1 of the tie rails, and the POR_N pin ran past the end of its short track. Every pin is now drawn inside its metal.
 - The first drawn core ran at 7.41 MHz on the ring bench, against 8.06 MHz from the schematic (-8.0%). Each ring node carried 30 to 39 fF of extracted wiring, and 6 to 9 fF of that was coupling to its complement on the next Metal3 track 0.5 um away, which the stage sees twice. The tracks now run 0.2 um wide at a 1.4 um pitch, with a quiet net (VCS, VREG, VREP, VCTRL, POR_N) between ring nodes wherever one is left. That gives 26 to 31 fF a node and 7.62 MHz (-5.4%). Most of the rest is the fringe of the 70 to 110 um long tracks that close the ring and reach the dummy on stage 2. The shift is still open, because the macro's schematic runs at 7.96 MHz at tt and would fall to about 7.5 MHz with this core, below the specification's 7.68 MHz. Taking 28 fF off each node, for example with cap_cmim plates of about 3.3 um instead of 5.4 um (estimated from the kit's 1.5 fF/um2, not simulated), would bring it back. The remaining 5.4% was recovered by trimming the cap_cmim plates from 5.4 to 3.4 um (44 to 18 fF): the ring bench on the extraction gave 8.159 MHz at 3.2 um and 8.120 MHz at 3.4 um, and the whole macro 8.002 MHz at tt on the extracted core (clock bench).
 - The first tests of the layout rule script placed every N+ area straight beside its tie, so a copy of the script that grew the ties with KLayout's default sizing instead of a circle passed them all. A case at 45 degrees, 15 um by 15 um from the tie's corner (21.213 um), now holds the distance to Euclidean.
+
+## Model
+
+The figures in this group come from the model bench (`signoff sim signoff/lubtick.toml model`) at the corner named.
+
+- Icarus stopped with a syntax error on the model's soft-start reference, which was named `soft`, a keyword of SystemVerilog (soft constraints). It is now `soft_ref`.
+- The first run at tt stopped in the ptat and tpc deck with "no such device or model name vreg_src", because the decks altered their forcing sources by the name of the node behind them. They now alter the instances (`alter vreg`, `alter vcomp`).
+- The fitted charge per volt of one ring output falls by about 0.15 pF per volt of swing at every corner (0.26 pF at tt), because the square law of the loads, fitted at DC with the ring held, does not carry the whole slope of the running ring's frequency. At the corner's own temperature the two ring transients bracket the operating point, so the bench agrees within 0.11%. At the other temperatures the capacitance is held at the fit temperature's value, and the temperature sweep's check columns show what that costs.
