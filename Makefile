@@ -55,8 +55,9 @@ pulse-sweep: $(VENV)/.done cosim
 	$(PYTHON) scripts/pulse_sweep.py
 
 # MODEL RECORDS
-# The model bench at tt, slow and fast at -40, 27, 60 and 125 C, outside CI (about 20 CPU minutes), then the model's 1 K temperature
-# sweep and its power cycling from those fits, into doc/.
+# The model bench at tt, slow and fast at -40, 27, 60 and 125 C, outside CI (about 20 CPU minutes), then
+# the model's 1 K temperature sweep and its power cycling from those fits, into doc/. Each target reruns
+# the bench, so ask for both in one make.
 MODEL_RUNS := build/model_records
 MODEL_RUN := signoff sim signoff/lubtick.toml model --corner tt,slow,fast --at temp=-40,27,60,125 -j 2 --out $(MODEL_RUNS)
 

@@ -104,15 +104,16 @@ The model computes, at every half period of the ring and every 10 ns of the supp
 - power-down: pd_hv is set while PD is high and clk_en low and held until VREG falls below the detector,
   and VREG falls with the time constant fitted from the sequence deck.
 
-s, v_os, g, beta, Vt, Vtn and K are each fitted as c0 + c1 dT + c2 dT^2 around the corner's temperature from DC
-runs at -40, 27 and 125 C (and the corner's own). The resistor ratios come from copies of the netlist's own
-rppd devices, and C from two ring transients 15 mV either side of the vcomp that the fitted TPC equation gives.
+s, v_os, g, beta, Vt, Vtn, K, C and its slope are each fitted as c0 + c1 dT + c2 dT^2 around the corner's
+temperature from block runs at -40, 27 and 125 C (and the corner's own). The resistor ratios come from copies of
+the netlist's own rppd devices. At each temperature the ring is taken 15 mV either side of the vcomp that the
+fitted TPC equation gives there, held by its start switch at DC for beta, Vt, Vtn and K, and running for C.
 The parameters reach the model as plusargs (`+name=value`), one a line in `model.plusargs` of each model bench
 run. The model stops with a fatal error when one is missing, so a logic bench passes the file of a run.
 
 The model bench (`scripts/model_bench.py`, decks in `benches/model/`) runs at each corner, in order: the wake
 sequence of bias, regulator, pd_ctrl, ptat and tpc; ptat and tpc at DC; the replica loop with the held ring at
-DC; the running ring at the two vcomp values; and the closed loop of ptat, tpc, the replica loop and the ring at
+DC and the running ring, each at the two vcomp values of each temperature; and the closed loop of ptat, tpc, the replica loop and the ring at
 the sequence deck's VREG, which gives the transistors' frequency. It then runs the model in Icarus for one wake
 and 64 CLK cycles and prints `freq_error_pct`, the model's frequency against the transistors'.
 

@@ -102,4 +102,5 @@ The figures in this group come from the model bench (`signoff sim signoff/lubtic
 
 - Icarus stopped with a syntax error on the model's soft-start reference, which was named `soft`, a keyword of SystemVerilog (soft constraints). It is now `soft_ref`.
 - The first run at tt stopped in the ptat and tpc deck with "no such device or model name vreg_src", because the decks altered their forcing sources by the name of the node behind them. They now alter the instances (`alter vreg`, `alter vcomp`).
-- The fitted charge per volt of one ring output falls by about 0.15 pF per volt of swing at every corner (0.26 pF at tt), because the square law of the loads, fitted at DC with the ring held, does not carry the whole slope of the running ring's frequency. At the corner's own temperature the two ring transients bracket the operating point, so the bench agrees within 0.11%. At the other temperatures the capacitance is held at the fit temperature's value, and the temperature sweep's check columns show what that costs.
+- The first fit held the ring's charge per volt C at its value from the two ring transients at the corner's own temperature, and took only the DC quantities at -40, 27 and 125 C. The bench agreed within 0.11% at every corner, but the model's temperature sweep did not: fitted at tt, 27 C, it ran at 8.82 MHz at -40 C and 6.91 MHz at 125 C, against 8.19 and 8.05 MHz from the transistors (+7.7% and -14.1%), and the fast corner's fit was 28% high at -40 C. C itself moved from 0.285 pF at -40 C to 0.232 pF at 125 C at tt, because the gate loads' inversion over the swing follows their threshold. C and its slope in dV are now fitted at every temperature from their own ring transients, which costs about 45 CPU seconds more a corner.
+- The first power-cycling record gave READY 0 us and a count of 0 after PD pulses of 2 to 20 ns in a high phase, and after 2 ns in a low phase. The testbench timed the wake as soon as PD fell, while READY was still high until the gate closed at the end of the phase. It now waits up to 200 ns for READY to fall and fails if it does not.
