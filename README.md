@@ -118,8 +118,8 @@ the sequence deck's VREG, which gives the transistors' frequency. It then runs t
 and 64 CLK cycles and prints `freq_error_pct`, the model's frequency against the transistors'.
 
 The model agrees with the closed-loop transistors within 0.11% at every corner (`signoff sim
-signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, extracted osc_core), at 1.3 to
-1.8 CPU minutes a corner:
+signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, extracted osc_core), at 100 to
+107 CPU seconds a corner:
 
 | Corner | Transistors (MHz) | Model (MHz) | freq_error_pct | Model READY (us) |
 |---|---|---|---|---|
@@ -211,7 +211,7 @@ takes about 10 minutes and is built only on request.
 | ring | osc_core alone, with VCS and VCTRL from sources at the tt operating point: the frequency over 16 periods, on the extracted netlist in `signoff/osc_core.toml` | about 10 s |
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
 | gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising | about 2 CPU min a run at slow and at fast (`signoff sim signoff/lubtick.toml gate --corner slow,fast -j 2`, 1.9 min of wall time for both) |
-| model | The model's fit and its frequency against the closed-loop core (see Real-number model) | about 1.5 CPU min a corner |
+| model | The model's fit and its frequency against the closed-loop core (see Real-number model) | 100 to 107 CPU s a corner (`signoff sim signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, 5.1 min of wall time) |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
 
 `.ci/run` on a clean clone of commit 05f41d3 took 28.5 minutes on 8 cores (1708 s, the sign-off's
