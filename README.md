@@ -79,6 +79,63 @@ trimmed cmim plates and the extracted core. The untrimmed error of 4.09% misses 
 
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
+## Real-number model
+
+`rtl/lubtick_model.sv` models the whole macro in SystemVerilog with real numbers, for Icarus and Verilator
+(no synthesis). It follows the compensation equations of the circuit, and its parameters are fitted at one
+corner at a time from block simulations by the model bench. It instantiates `rtl/lubtick_wake.sv` as it is,
+so the count, the gate latches and READY are the real logic.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| vdd | input | real | Supply in volts. Below 2 V the regulator stays off |
+| temp | input | real | Junction temperature in C |
+| pd | input | logic | Power-down, active high, asynchronous |
+| clk | output | logic | Gated clock, full high phases only |
+| ready | output | logic | High while the clock is valid |
+
+The model computes, at every half period of the ring and every 10 ns of the supply states:
+- tpc: dV = k (s - v_os) + Rl i_ptat - (Rl/Rg) VREG, with k = 1 + Rl/Ru + Rl/Rg, s the sensor's Vsg in weak
+  inversion (with its small VREG dependence through the sensor current), v_os the systematic input offset of
+  OPA2 and i_ptat = g Ut / Rp;
+- the replica loop: vcomp = VREG - dV, and the tail current I = beta (dV - Vt)^2 that both loads pass at the
+  replica's low level, with VCS = Vtn + sqrt(I / K);
+- the ring: f = I / (2 N C dV), with N = 3 and C the charge per volt of one output, linear in dV;
+- the wake-up: the bias, the VREG soft start, ptat_good and the por_n delay, each timed from the sequence deck,
+  then the 64-cycle count of the wake logic and the gate, with clk_osc delayed by 2 ns as in out_drv;
+- power-down: pd_hv is set while PD is high and clk_en low and held until VREG falls below the detector,
+  and VREG falls with the time constant fitted from the sequence deck.
+
+s, v_os, g, beta, Vt, Vtn, K, C and its slope are each fitted as c0 + c1 dT + c2 dT^2 around the corner's
+temperature from block runs at -40, 27 and 125 C (and the corner's own). The resistor ratios come from copies of
+the netlist's own rppd devices. At each temperature the ring is taken 15 mV either side of the vcomp that the
+fitted TPC equation gives there, held by its start switch at DC for beta, Vt, Vtn and K, and running for C.
+The parameters reach the model as plusargs (`+name=value`), one a line in `model.plusargs` of each model bench
+run. The model stops with a fatal error when one is missing, so a logic bench passes the file of a run.
+
+The model bench (`scripts/model_bench.py`, decks in `benches/model/`) runs at each corner, in order: the wake
+sequence of bias, regulator, pd_ctrl, ptat and tpc; ptat and tpc at DC; the replica loop with the held ring at
+DC and the running ring, each at the two vcomp values of each temperature; and the closed loop of ptat, tpc, the replica loop and the ring at
+the sequence deck's VREG, which gives the transistors' frequency. It then runs the model in Icarus for one wake
+and 64 CLK cycles and prints `freq_error_pct`, the model's frequency against the transistors'.
+
+The model agrees with the closed-loop transistors within 0.11% at every corner (`signoff sim
+signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, extracted osc_core), at 100 to
+107 CPU seconds a corner:
+
+| Corner | Transistors (MHz) | Model (MHz) | freq_error_pct | Model READY (us) |
+|---|---|---|---|---|
+| tt | 8.0233 | 8.0160 | 0.091 | 17.46 |
+| slow | 7.8979 | 7.8892 | 0.110 | 20.43 |
+| fast | 8.2385 | 8.2329 | 0.068 | 14.42 |
+| slow_lowrc | 8.1669 | 8.1611 | 0.070 | 15.07 |
+| fast_highrc | 8.0276 | 8.0189 | 0.109 | 21.32 |
+
+The transistors' frequency here is the core's from a forced VREG, without d2s and the wake, so it is not the
+clock bench's figure. The model's temperature sweep (`doc/model_sweep.md`) stays within 0.27% of the
+transistors at -40, 27, 60 and 125 C at tt, slow and fast, and its power cycling is in
+`doc/model_power_cycling.md`.
+
 ## Layout
 
 osc_core is drawn by `layout/osc_core.py` (`make layout`). Every device is one of the kit's PCells, made by
@@ -162,6 +219,8 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. The file there was made before the vtp reset device and with the spread bench's earlier window of cycles 16 to 32 |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md`. The file there was made before the vtp reset device of tpc, which the block benches hold off |
+| `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
+| `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made on the schematic of commit 2f33b9a, before the ring core was drawn; every width passed at both corners |
@@ -187,6 +246,7 @@ takes about 10 minutes and is built only on request.
 | ring | osc_core alone, with VCS and VCTRL from sources at the tt operating point: the frequency over 16 periods, on the extracted netlist in `signoff/osc_core.toml` | about 10 s |
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run | about 10 s |
 | gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising | about 2 CPU min a run at slow and at fast (`signoff sim signoff/lubtick.toml gate --corner slow,fast -j 2`, 1.9 min of wall time for both) |
+| model | The model's fit and its frequency against the closed-loop core (see Real-number model) | 100 to 107 CPU s a corner (`signoff sim signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, 5.1 min of wall time) |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
 | logic | The wake logic in Icarus at logic levels: a self-checking testbench over 41 wakes (power-up, PD in a high and a low phase, PD pulses of 2, 10 and 20 ns, PD stepped by 0.5 ns across both clk_osc edges, por_n falling while running), which prints its failures, and a reset test from an unknown state, which prints its unknown outputs. Until the real-number model is used, a small stand-in of the macro drives the logic: clk_osc at 8 MHz, its copy 2 ns later, PD to pd_lv in 1 ns, pd_hv, VREG discharge and the por_n delay | a few seconds (`signoff sim signoff/lubtick.toml logic`, or `make logic`) |
 | flow | The wake logic through the stock OpenROAD flow, with routing violations and slack at both Liberty corners | about 65 s on two threads, once |
@@ -203,11 +263,11 @@ path.
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written subcircuit a block, and the top level `lubtick.spice` |
-| `rtl/` | The wake logic and its co-simulation wrapper |
-| `benches/` | Plain ngspice decks, and the SystemVerilog testbenches of the wake logic with their run script |
+| `rtl/` | The wake logic, its co-simulation wrapper and the real-number model of the macro |
+| `benches/` | Plain ngspice decks, the SystemVerilog testbenches of the wake logic with their run script, and in `benches/model/` the model bench's block decks and the model's Icarus testbench |
 | `flow/` | The wake logic's flow settings, constraints and timing report |
 | `layout/` | The osc_core layout script and its KLayout PCell helper |
-| `lubtick/` | The measurement (product code) and the kit runner for sizing tables |
+| `lubtick/` | The measurement and the model's fits (product code), and the kit runner for sizing tables |
 | `scripts/` | Sizing tables, delay table, plots, set-up |
 | `signoff/` | The sign-off configurations (the macro, and osc_core's DRC, LVS and extraction), the locked limits and the pending list |
 | `tests/` | pytest cases, with inputs in `tests/cases/` |
