@@ -10,15 +10,19 @@ from lubtick import measure
 CASES = Path(__file__).parent / "cases"
 
 
-def synthetic_raw(folder, **params):
-    """Run the synthetic pin deck with some parameters changed and return its raw file."""
-    deck = (CASES / "synthetic_clock.sp").read_text()
+def run_case(folder, deck_name, raw_name, **params):
+    """Run a synthetic deck of tests/cases with some parameters changed and return its raw file."""
+    deck = (CASES / deck_name).read_text()
     changes = "".join(f".param {name}={value}\n" for name, value in params.items())
     deck = deck.replace(".control", changes + ".control", 1)
-    (folder / "synthetic_clock.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "synthetic_clock.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / deck_name).write_text(deck)
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "clock.raw"
+    return folder / raw_name
+
+
+def synthetic_raw(folder, **params):
+    return run_case(folder, "synthetic_clock.sp", "clock.raw", **params)
 
 
 @pytest.fixture(scope="module")
@@ -114,14 +118,7 @@ def test_missing_raw_fails(tmp_path):
 
 # PULSES BENCH
 def synthetic_pulses_raw(folder, **params):
-    """Run the synthetic pulses deck with some parameters changed and return its raw file."""
-    deck = (CASES / "synthetic_pulses.sp").read_text()
-    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
-    deck = deck.replace(".control", changes + ".control", 1)
-    (folder / "synthetic_pulses.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "synthetic_pulses.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "pulses.raw"
+    return run_case(folder, "synthetic_pulses.sp", "pulses.raw", **params)
 
 
 def pulses_of(raw):
@@ -223,14 +220,7 @@ def test_spread_without_por_n_fails():
 
 # GATE BENCH
 def synthetic_gate_raw(folder, **params):
-    """Run the synthetic gate deck with some parameters changed and return its raw file."""
-    deck = (CASES / "synthetic_gate.sp").read_text()
-    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
-    deck = deck.replace(".control", changes + ".control", 1)
-    (folder / "synthetic_gate.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "synthetic_gate.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "gate.raw"
+    return run_case(folder, "synthetic_gate.sp", "gate.raw", **params)
 
 
 def gate_of(raw):
