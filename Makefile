@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep model-fits model-sweep model-cycling layout layout-plot layout-rules logic check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep model-fits model-sweep model-cycling logic-fits layout layout-plot layout-rules logic check test clean
 
 all: setup
 
@@ -69,6 +69,14 @@ model-sweep: model-fits
 
 model-cycling: model-fits
 	$(PYTHON) scripts/model_records.py cycling $(MODEL_RUNS) --command "$(MODEL_RUN)"
+
+# The logic bench's model parameters: the model bench at tt, slow and fast at their own supply and
+# temperature (about 6 CPU minutes), written to benches/model/fits/ and committed.
+LOGIC_FITS_RUN := signoff sim signoff/lubtick.toml model --corner tt,slow,fast -j 3 --out build/logic_fits
+
+logic-fits: $(VENV)/.done
+	$(LOGIC_FITS_RUN)
+	$(PYTHON) scripts/model_records.py fits build/logic_fits --command "$(LOGIC_FITS_RUN)"
 
 # LAYOUT
 # osc_core from the kit's PCells, one KLayout run each, placed and wired by gdstk.

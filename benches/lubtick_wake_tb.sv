@@ -1,36 +1,37 @@
-// Self-checking testbench of the wake logic in the macro's sequences.
+// Self-checking testbench of the wake logic inside the real-number model of the macro.
+// The model's fitted parameters and the supply and temperature come as plusargs, from one of the
+// fit files that the model bench writes (benches/logic.sh runs the bench once for each).
 `timescale 1ns / 1ps
-
-// The macro around lubtick_wake, and the path of that instance inside it.
-`ifndef LUBTICK_DUT
-  `define LUBTICK_DUT lubtick_standin
-`endif
-`ifndef LUBTICK_WAKE
-  `define LUBTICK_WAKE dut.wake
-`endif
 
 module lubtick_wake_tb;
 
   localparam int  WakeCycles   = 64;
-  localparam real PeriodNs     = 125.0;
-  localparam real ReadyDelayNs = 2.0;
+  localparam real ReadyDelayNs = 2.0;      // out_drv's delay before the READY driver
   localparam int  ReadyBoundNs = 25000;    // the specification's limit from PD falling to READY
   localparam int  FallBoundNs  = 250;      // two periods from PD rising to READY falling
   localparam int  RunLimitNs   = 2000000;  // whole run, against a hung sequence
 
+  real vdd, temp;
   logic pd = 1'b1;
   logic clk, ready;
 
-  `LUBTICK_DUT dut (
+  initial begin
+    if (!$value$plusargs("tb_vdd=%g", vdd) || !$value$plusargs("tb_temp=%g", temp))
+      $fatal(1, "lubtick_wake_tb: +tb_vdd= and +tb_temp= must be given with the model's fit");
+  end
+
+  lubtick_model dut (
+    .vdd   (vdd),
+    .temp  (temp),
     .pd    (pd),
     .clk   (clk),
     .ready (ready)
   );
 
-  wire clk_osc = `LUBTICK_WAKE.clk_osc;
-  wire clk_dly = `LUBTICK_WAKE.clk_dly;
-  wire pd_lv   = `LUBTICK_WAKE.pd_lv;
-  wire por_n   = `LUBTICK_WAKE.por_n;
+  wire clk_osc = dut.wake.clk_osc;
+  wire clk_dly = dut.wake.clk_dly;
+  wire pd_lv   = dut.wake.pd_lv;
+  wire por_n   = dut.wake.por_n;
 
   int failures = 0;
   int wakes = 0;
@@ -50,13 +51,21 @@ module lubtick_wake_tb;
   realtime dly_fall = -1.0;
   realtime clk_rise = -1.0;
   realtime clk_fall = -1.0;
+  realtime osc_rise = -1.0;
+  real     period   = 125.0;   // the last clk_osc period, so that PD steps land near the next edge
 
   always @(posedge clk_osc) begin
+    if (osc_rise >= 0.0 && por_n)
+      period = $realtime - osc_rise;
+    osc_rise = $realtime;
     pd_at_rise = pd_lv;
     since_ready++;
     if (por_n && !pd_lv)
       counted++;
   end
+
+  always @(negedge por_n)
+    osc_rise = -1.0;
 
   always @(posedge pd_lv or negedge por_n) begin
     counted = 0;
@@ -140,7 +149,7 @@ module lubtick_wake_tb;
       @(negedge clk_osc);
     else
       @(posedge clk_osc);
-    #(offset < 0.0 ? PeriodNs + offset : offset);
+    #(offset < 0.0 ? period + offset : offset);
     pd = 1'b1;
     #(width);
     pd = 1'b0;
@@ -155,12 +164,12 @@ module lubtick_wake_tb;
     else
       @(posedge clk_osc);
     #(offset);
-    force `LUBTICK_WAKE.por_n = 1'b0;
+    force dut.wake.por_n = 1'b0;
     #(ReadyDelayNs + 1.0);
     if (clk || ready)
       fail($sformatf("%s: CLK or READY is still high after por_n fell", name));
     #(200.0 - ReadyDelayNs - 1.0);
-    release `LUBTICK_WAKE.por_n;
+    release dut.wake.por_n;
     await_ready(name);
   endtask
 
@@ -205,7 +214,7 @@ module lubtick_wake_tb;
     por_dip(1'b0, 20.0, "por_n falling in a high phase");
 
     $display("%0d wakes checked", wakes);
-    $display("failures = %0d", failures);
+    $display("wake bench failures: %0d", failures);
     $finish;
   end
 

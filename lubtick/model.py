@@ -82,15 +82,18 @@ def deck_text(template, header, netlist, temp_c=None, tokens=None):
 
 def run_deck(name, text, folder, temp_c):
     """Run one deck on one thread; every echoed or measured value by name. Any error or other temperature raises."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck, log, notes = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
     deck.write_text(text)
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    # The notes on stderr (gmin stepping, warnings) go to a file of their own: written to the same file,
+    # they could land inside an echoed line and cut its name.
+    with log.open("w") as out, notes.open("w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     output = log.read_text(errors="replace")
-    if done.returncode != 0 or (error := NGSPICE_ERROR.search(output)):
+    everything = output + notes.read_text(errors="replace")
+    if done.returncode != 0 or (error := NGSPICE_ERROR.search(everything)):
         found = error.group(0).strip() if done.returncode == 0 else f"exit {done.returncode}"
-        raise ModelError(f"{deck}: ngspice failed ({found}); see {log}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", output)}
+        raise ModelError(f"{deck}: ngspice failed ({found}); see {log} and {notes}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", everything)}
     if not temperatures or any(abs(used - temp_c) > 0.01 for used in temperatures):
         raise ModelError(f"{deck}: ran at {sorted(temperatures)} C, not {temp_c:g} C")
     values = {}

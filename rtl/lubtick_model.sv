@@ -130,7 +130,8 @@ module lubtick_model (
   // POWER-DOWN
   // pd_hv is set while PD is high and the gate is shut, and held until VREG has fallen below the
   // detector, so it can never hold the analog on by itself.
-  assign pd_lv = pd;
+  always @(pd)
+    pd_lv = pd;
 
   always_latch
     if (pd && !clk_en)
@@ -145,10 +146,18 @@ module lubtick_model (
     bias_good = 1'b0;
     vreg_good = 1'b0;
     ptat_good = 1'b0;
-    por_n     = 1'b0;
     bias_ns   = 0.0;
     ptat_ns   = 0.0;
     por_ns    = 0.0;
+  end
+
+  // Power-up levels of pd_lv and por_n are set after a zero delay, once every process of the wake logic
+  // waits on its events, so that its asynchronous clears see their first edge. Values set at time 0
+  // could come before those processes wait and leave the wake count unknown.
+  initial begin
+    #0;
+    pd_lv = pd;
+    por_n = 1'b0;
   end
 
   always begin

@@ -1,3 +1,4 @@
+import os
 import shutil
 
 import pytest
@@ -96,3 +97,40 @@ def test_model_runs_at_its_own_equation(tmp_path):
     assert found["model_violations"] == 0
     # bias 2 us, ptat 3 us after it, por_n 4 us later, then 64 cycles and one more fall
     assert found["model_ready_us"] == pytest.approx(9.0 + 64 / expected_mhz, abs=0.1)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# Stands in for ngspice: half of an echoed line, a note on stderr, then the rest of the line.
+printf 'Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\\n'
+printf 'r_pt'
+printf 'Note: Starting dynamic gmin stepping\\n' >&2
+printf 'at_xrp4 = 8177.08\\n'
+printf '%s' "$FAKE_STDERR" >&2
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, stderr=""):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text(FAKE_NGSPICE)
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_STDERR", stderr)
+
+
+def test_deck_values_survive_a_note_on_stderr(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    values = model.run_deck("deck", "title\n.end\n", tmp_path, 27.0)
+    assert values["r_ptat_xrp4"] == pytest.approx(8177.08)
+
+
+def test_deck_error_on_stderr_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Error: no such vector vdiff\n")
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model.run_deck("deck", "title\n.end\n", tmp_path, 27.0)
+
+
+def test_deck_at_another_temperature_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(model.ModelError, match="not 125 C"):
+        model.run_deck("deck", "title\n.end\n", tmp_path, 125.0)

@@ -225,6 +225,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made on the schematic of commit 2f33b9a, before the ring core was drawn; every width passed at both corners |
 | `make logic` | Runs the wake logic's self-checking testbench and its reset test in Icarus, as the logic bench does |
+| `make logic-fits` | Runs the model bench at tt, slow and fast at their own supply and temperature (about 6 CPU minutes) and writes each fit to `benches/model/fits/`, the model parameters that the logic bench uses; the files there are committed, so run it after a change to a circuit |
 | `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
@@ -248,7 +249,7 @@ takes about 10 minutes and is built only on request.
 | gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising | about 2 CPU min a run at slow and at fast (`signoff sim signoff/lubtick.toml gate --corner slow,fast -j 2`, 1.9 min of wall time for both) |
 | model | The model's fit and its frequency against the closed-loop core (see Real-number model) | 100 to 107 CPU s a corner (`signoff sim signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, 5.1 min of wall time) |
 | d2s, wake | The clock converter, and the output driver with the co-simulated logic | block benches |
-| logic | The wake logic in Icarus at logic levels: a self-checking testbench over 41 wakes (power-up, PD in a high and a low phase, PD pulses of 2, 10 and 20 ns, PD stepped by 0.5 ns across both clk_osc edges, por_n falling while running), which prints its failures, and a reset test from an unknown state, which prints its unknown outputs. Until the real-number model is used, a small stand-in of the macro drives the logic: clk_osc at 8 MHz, its copy 2 ns later, PD to pd_lv in 1 ns, pd_hv, VREG discharge and the por_n delay | a few seconds (`signoff sim signoff/lubtick.toml logic`, or `make logic`) |
+| logic | The wake logic in Icarus at logic levels: a self-checking testbench over 41 wakes (power-up, PD in a high and a low phase, PD pulses of 2, 10 and 20 ns, PD stepped by 0.5 ns across both clk_osc edges, por_n falling while running), which prints its failures, and a reset test from an unknown state, which prints its unknown outputs. The testbench drives the logic inside the real-number model, once with each of its committed fits at tt, slow and fast (`benches/model/fits/`, written by `make logic-fits` from the model bench at each corner's own supply and temperature), and prints the sum of their failures | a few seconds (`signoff sim signoff/lubtick.toml logic`, or `make logic`) |
 | flow | The wake logic through the stock OpenROAD flow, with routing violations and slack at both Liberty corners | about 65 s on two threads, once |
 
 `.ci/run` on a clean clone of commit ff26e5d took 27.9 minutes on 8 cores (1672 s, the macro's specification

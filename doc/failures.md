@@ -113,3 +113,5 @@ The figures in this group come from the model bench (`signoff sim signoff/lubtic
 - The first run at tt stopped in the ptat and tpc deck with "no such device or model name vreg_src", because the decks altered their forcing sources by the name of the node behind them. They now alter the instances (`alter vreg`, `alter vcomp`).
 - The first fit held the ring's charge per volt C at its value from the two ring transients at the corner's own temperature, and took only the DC quantities at -40, 27 and 125 C. The bench agreed within 0.11% at every corner, but the model's temperature sweep did not: fitted at tt, 27 C, it ran at 8.82 MHz at -40 C and 6.91 MHz at 125 C, against 8.19 and 8.05 MHz from the transistors (+7.7% and -14.1%), and the fast corner's fit was 28% high at -40 C. C itself moved from 0.285 pF at -40 C to 0.232 pF at 125 C at tt, because the gate loads' inversion over the swing follows their threshold. C and its slope in dV are now fitted at every temperature from their own ring transients, which costs about 45 CPU seconds more a corner.
 - The first power-cycling record gave READY 0 us and a count of 0 after PD pulses of 2 to 20 ns in a high phase, and after 2 ns in a low phase. The testbench timed the wake as soon as PD fell, while READY was still high until the gate closed at the end of the phase. It now waits up to 200 ns for READY to fall and fails if it does not.
+- The first run of the logic bench around the model failed at tt, slow and fast: READY never rose on the power-up wake (two failures at each, `signoff sim signoff/lubtick.toml logic`). The model set por_n low at time 0 and drove pd_lv from PD by a continuous assignment, so the wake logic's clear was already high before its flops waited on it, and the wake count stayed unknown until the first PD pulse. The model now sets pd_lv and por_n after a zero delay, as the earlier stand-in of the logic bench did, and the bench passes at all three fits.
+- The model bench stopped with "tpc deck at -40 C: no r_ptat_xrp4" on a copy of the macro with a wider ptat output mirror (the planted mirror fault, at tt). ngspice's note on gmin stepping, on stderr, had landed inside the echoed line `r_ptat_xrp4 = ...` in the shared log and cut its name. Each deck's stderr now goes to a file of its own, values are read from stdout only, and errors and the temperature are still looked for in both; a test with a stand-in ngspice that writes such a note mid-line covers it.
