@@ -56,8 +56,9 @@ every millivolt at vcomp is booked through S.
      - medium
      - k and a are chosen together to minimise the error at -40, 27 and 125 C.
      - The compensation table from -40 to 125 C in steps of about 20 K, and the clock bench at
-       -40 and 125 C at every corner (locked ``freq_max`` and ``freq_min`` rows). The model's
-       fine temperature sweep is later work.
+       -40 and 125 C at every corner (locked ``freq_max`` and ``freq_min`` rows). The real-number
+       model's sweep from -40 to 125 C in 1 K steps at tt, ss and ff (``make model-sweep``,
+       ``doc/model_sweep.md`` and the datasheet's frequency plot), outside CI.
    * - R6
      - pd_lv reaches the latch 0.1 ns before clk_osc rises and a sub-nanosecond runt reaches CLK.
      - high
@@ -67,8 +68,9 @@ every millivolt at vcomp is booked through S.
        phases. Rows ``gate_pulse`` and ``gate_min_pulse`` (bench ``gate`` at slow and fast), where
        the gate latch is built from the kit's cells and pd_lv is stepped by 0.1 ns from 2 ns
        before to 3 ns after the clk_osc edge. The locked ``logic_failures`` row (bench ``logic``)
-       steps PD by 0.5 ns across both clk_osc edges in Icarus, and its planted fault opens the
-       latch on clk_osc alone.
+       steps PD by 0.5 ns across both clk_osc edges in Icarus, with the logic inside the
+       real-number model at its tt, slow and fast fits, and its planted fault opens the latch on
+       clk_osc alone.
    * - R7
      - A 20 ns PD pulse inside a high phase leaves the count at 64, so READY returns at once.
      - high
@@ -78,7 +80,9 @@ every millivolt at vcomp is booked through S.
        ``pulses_ready`` (bench ``pulses``) at slow and fast, with PD pulses of 10 and 20 ns in a
        high phase and a count of 64 after each. PD pulses of 2 ns to 3 us at slow and fast in the
        pulse-width sweep (``make pulse-sweep``), outside CI. The locked ``logic_failures`` row
-       (bench ``logic``), with PD pulses of 2, 10 and 20 ns in high and in low phases.
+       (bench ``logic``, around the real-number model), with PD pulses of 2, 10 and 20 ns in high
+       and in low phases, and the model's power cycling with pulses of 2 ns to 20 us
+       (``make model-cycling``, ``doc/model_power_cycling.md``), outside CI.
    * - R8
      - VDD ramps to 3.6 V in 1 us with PD low and VREG follows VDD.
      - high
@@ -225,7 +229,10 @@ every millivolt at vcomp is booked through S.
        it has two 4/60 um units and the pair runs at twice the output current, and every device
        on the diode's node is built of one unit, since the kit's current still moves with L at
        these lengths (``doc/failures.md``).
-     - The locked ``freq_sigma`` row.
+     - The locked ``freq_sigma`` row. The planted fault on ptat's output mirror (drawn 12 um
+       wide for 10 um, about 20% more i_ptat), which row ``model_freq_typ`` must catch through
+       the model's fits: on a copy at tt the model ran at 9.735 MHz against 9.744 MHz from the
+       transistors (``signoff sim signoff/lubtick.toml model --corner tt``).
    * - C4
      - The TPC loop has low poles at the tap and at vcomp and may ring.
      - medium

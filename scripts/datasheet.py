@@ -45,6 +45,7 @@ README_ROWS = [
     ("TPC loop phase margin", "at least 45 deg", "tpc_margin", None, " deg", "min"),
     ("Replica loop phase margin", "at least 45 deg", "replica_margin", None, " deg", "min"),
 ]
+FLOW_ROWS = ["flow_violations", "flow_setup_slow", "flow_hold_slow", "flow_setup_fast", "flow_hold_fast"]
 README_START = "<!-- results: written by scripts/datasheet.py --readme from the run named above -->"
 README_END = "<!-- end of results -->"
 
@@ -96,6 +97,17 @@ def readme_table(run, values):
     lines.append(f"| Active VDD current at tt | at most 0.45 mA | {typical['active_ma']:.3f} mA | - | {met('active_current')} |")
     lines.append(f"| Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | "
                  f"{figures['spec.pd_current']:.3g} uA | {met('pd_current')} |")
+    agreement, where = ends("model_agreement", "max")
+    lines.append(f"| Real-number model against transistors, frequency | within 1% | "
+                 f"{values['model_agreement']['tt']:.3g}% | {agreement:.3g}% ({where}) | {met('model_agreement')} |")
+    logic = [value for name in ("logic_failures", "logic_unknowns") for value in values[name].values()]
+    lines.append(f"| Wake logic: bench failures around the model, unknowns after reset | 0 | - | "
+                 f"{logic[0]:g}, {logic[1]:g} | {met('logic_failures')}, {met('logic_unknowns')} |")
+    flow = {name: next(iter(values[name].values())) for name in FLOW_ROWS}
+    lines.append(f"| Wake logic flow: routing violations, setup and hold slack at slow and fast (5% derate) | "
+                 f"0, at least 0 ns | - | {flow['flow_violations']:g}, setup {flow['flow_setup_slow']:.3f} and "
+                 f"{flow['flow_setup_fast']:.3f} ns, hold {flow['flow_hold_slow']:.3f} and {flow['flow_hold_fast']:.3f} ns | "
+                 + ("met" if all(met(name) == "met" for name in FLOW_ROWS) else "not met") + " |")
     return lines
 
 
@@ -110,11 +122,86 @@ def write_readme(path, run, values):
     print(f"wrote the results table of {path}")
 
 
+def check_items(run, check):
+    """The items of one check of a run's report; a run without them cannot be written up."""
+    report = json.loads((Path(run) / "report.json").read_text())
+    items = report["checks"].get(check, {}).get("items")
+    if not items:
+        raise SystemExit(f"{run}: the report has no items of {check}")
+    return report["name"], items
+
+
+def drawn_section(runs):
+    """The checks of each drawn block's own sign-off run: DRC, LVS, extraction and its rows."""
+    lines = ["", "## Drawn blocks", "", "| Block run | Check | Item | Status | Result |", "|---|---|---|---|---|"]
+    for run in runs:
+        for check in ("drc", "lvs", "pex", "spec"):
+            name, items = check_items(run, check)
+            for item in items:
+                lines.append(f"| {name} | {check} | {item['name']} | {item['status']} | {item['text']} |")
+    return lines
+
+
+def faults_section(runs):
+    """Each planted fault of the runs and the check that caught it, or did not."""
+    lines = ["", "## Planted faults", "",
+             "Each is a patch in `tests/faults/` that the sign-off applies to a copy of the project.", "",
+             "| Run | Fault | Status | What the sign-off saw |", "|---|---|---|---|"]
+    for run in runs:
+        name, items = check_items(run, "faults")
+        for item in items:
+            status = "caught" if item["status"] == "pass" else item["status"]
+            lines.append(f"| {name} | {item['name']} | {status} | {item['text']} |")
+    return lines
+
+
+# What the macro is and how it is used; the figures that follow come from the run.
+OVERVIEW = [
+    "Lubtick is an untrimmed 8 MHz clock source with no crystal: a three-stage differential ring oscillator",
+    "whose swing is set by feedback temperature and process compensation (TPC), with a weak-inversion PTAT",
+    "term, a ring start switch and a 64-cycle wake count before CLK and READY.",
+    "",
+    "## Pins and operating conditions",
+    "",
+    "| Pin | Direction | Level | Function |",
+    "|---|---|---|---|",
+    "| VDD | supply | 3.0 to 3.6 V | Only supply |",
+    "| VSS | ground | 0 V | Ground and substrate |",
+    "| VBG | input | 1.2 V | Bandgap voltage, draws no DC current |",
+    "| PD | input | VDD CMOS | Power-down, active high, asynchronous |",
+    "| CLK | output | 0 to VREG | Gated 8 MHz clock, for 200 fF and one core-supply buffer |",
+    "| READY | output | 0 to VREG | High while CLK is valid |",
+    "",
+    "Junction temperature -40 to 125 C. CLK and READY are low in power-down; after PD falls, READY rises in a",
+    "CLK low phase once 64 cycles of the settled ring have been counted, and CLK then gives only full phases.",
+    "PD rising closes the gate in the next CLK low phase, so that the last high phase is whole, and READY falls with it.",
+    "",
+]
+
+
+# The plots are made by their own commands, which name their runs in the plot or beside it.
+CURVES = [
+    "", "## Curves", "",
+    "Frequency against temperature at tt, ss and ff from the real-number model's 1 K sweep, each corner with",
+    "the fit at its own supply and temperature (`make model-sweep`, whose runs and check points against the",
+    "transistors are in `doc/model_sweep.md`; plotted by `scripts/plot_model_sweep.py`). The dotted lines are",
+    "the specification's 8 MHz plus and minus 4%.", "",
+    "![Frequency against temperature](model_sweep.png)", "",
+    "Wake-up from PD falling and PD rising in a high phase, the whole macro at tt from the clock bench of the",
+    "run named in the plot (`scripts/plot_clock.py`).", "",
+    "![Wake-up at typical](clock_tt.png)", "",
+    "The drawn ring core osc_core, 268.5 by 72.2 um (`make layout-plot`).", "",
+    "![osc_core layout](osc_core_layout.png)",
+]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the datasheet from a sign-off run's tables.")
     parser.add_argument("run", help="the run's folder, such as build/signoff/lubtick")
     parser.add_argument("out", help="the datasheet to write")
     parser.add_argument("--name", required=True, help="how the run is named in the datasheet")
+    parser.add_argument("--drawn", action="append", default=[],
+                        help="the sign-off run of a drawn block, such as build/signoff/osc_core (repeatable)")
     parser.add_argument("--readme", help="also write the table of results between the markers of this README")
     args = parser.parse_args()
 
@@ -131,6 +218,7 @@ def main():
         "(osc_core) is simulated from its extraction, and every other block from its schematic with estimated",
         "wire loads. The rows, limits and status are the sign-off table of that run.",
         "",
+    ] + OVERVIEW + [
         "## Sign-off table",
         "",
         (spec / "table.md").read_text().strip(),
@@ -150,6 +238,7 @@ def main():
         lines += ["", "## Untrimmed frequency error",
                   "", f"Against the typical of {typical:.4g} MHz, the worst frequency is {worst:.4g} MHz at {where},",
                   f"an error of {100 * (worst / typical - 1):+.1f}% against the specification's 7%."]
+    lines += drawn_section(args.drawn) + faults_section([args.run, *args.drawn]) + CURVES
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     if args.readme:

@@ -79,6 +79,18 @@ trimmed cmim plates and the extracted core. The untrimmed error of 4.09% misses 
 
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
+### Planted faults
+
+Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug; the sign-off
+applies it to a copy of the project and requires the named check to fail there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tpc_miller_cap.patch` | OPA2's Miller capacitor drawn at a tenth of its area | row `tpc_margin` (bench `loops`) |
+| `ptat_mirror.patch` | ptat's output mirror drawn 12 um wide for 10 um, about 20% more i_ptat | row `model_freq_typ` (bench `model`) |
+| `gate_window.patch` | the gate latches' window taken from clk_osc alone | row `logic_failures` (bench `logic`) |
+| `track_pitch.patch` | osc_core's Metal3 track pitch typed as 0.4 um | DRC M3.b (`signoff/osc_core.toml`) |
+
 ## Real-number model
 
 `rtl/lubtick_model.sv` models the whole macro in SystemVerilog with real numbers, for Icarus and Verilator
@@ -111,7 +123,8 @@ temperature from block runs at -40, 27 and 125 C (and the corner's own). The res
 the netlist's own rppd devices. At each temperature the ring is taken 15 mV either side of the vcomp that the
 fitted TPC equation gives there, held by its start switch at DC for beta, Vt, Vtn and K, and running for C.
 The parameters reach the model as plusargs (`+name=value`), one a line in `model.plusargs` of each model bench
-run. The model stops with a fatal error when one is missing, so a logic bench passes the file of a run.
+run. The model stops with a fatal error when one is missing. The logic bench passes the committed fits of
+tt, slow and fast in `benches/model/fits/` (written by `make logic-fits`), so it runs without ngspice.
 
 The model bench (`scripts/model_bench.py`, decks in `benches/model/`) runs at each corner, in order: the wake
 sequence of bias, regulator, pd_ctrl, ptat and tpc; ptat and tpc at DC; the replica loop with the held ring at
@@ -132,7 +145,11 @@ signoff/lubtick.toml model --corner tt,slow,fast,slow_lowrc,fast_highrc -j 2`, e
 | fast_highrc | 8.0276 | 8.0189 | 0.109 | 21.32 |
 
 The transistors' frequency here is the core's from a forced VREG, without d2s and the wake, so it is not the
-clock bench's figure. The model's temperature sweep (`doc/model_sweep.md`) stays within 0.27% of the
+clock bench's figure. The project's row `model_freq_typ` holds the model's own frequency at tt to the
+specification's typical window (7.68 to 8.32 MHz), so that a circuit change that moves the frequency shows
+in the model through its fits. Its planted fault draws ptat's output mirror 12 um wide for 10 um: on that
+copy the model ran at 9.735 MHz against 9.744 MHz from the transistors at tt, still agreeing within 0.09%
+(`signoff sim signoff/lubtick.toml model --corner tt` on the patched copy). The model's temperature sweep (`doc/model_sweep.md`) stays within 0.27% of the
 transistors at -40, 27, 60 and 125 C at tt, slow and fast, and its power cycling is in
 `doc/model_power_cycling.md`.
 
