@@ -66,6 +66,8 @@ model-fits: $(VENV)/.done
 
 model-sweep: model-fits
 	$(PYTHON) scripts/model_records.py sweep $(MODEL_RUNS) --command "$(MODEL_RUN)"
+	$(PYTHON) scripts/plot_model_sweep.py doc/model_sweep.csv doc/model_sweep.png \
+	    --title "Real-number model, 1 K steps, each corner at its own fit (make model-sweep, commit $$(git rev-parse --short HEAD))"
 
 model-cycling: model-fits
 	$(PYTHON) scripts/model_records.py cycling $(MODEL_RUNS) --command "$(MODEL_RUN)"

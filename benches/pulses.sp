@@ -6,6 +6,7 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 .param tpd=3u
 .param pulse_width=20n
 .param sweep=0
+.param case=0
 
 * PD STIMULUS
 * PD is high until tpd. A ripple counter of CLK rises, cleared while READY is low, arms the next stage
@@ -17,11 +18,19 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 * Stages 3 and 4 are timed from a CLK fall so that PD rises in the low phase at every corner. They are
 * armed on the CLK rise before it, because the CLK fall right after a short pulse comes before READY
 * has fallen and cleared the counter.
-* With sweep=1 only stages 2 and 4 run, for the pulse-width sweep.
+* With sweep=1 only stages 2 and 4 run, for the pulse-width sweep. With case=1, 2 or 3 only that stage
+* and stage 4 run, so that the three wakes of the pulse cases run side by side in runs of their own,
+* each after its own power-up wake; case=0 runs every stage in one run.
 Vfirst first 0 pwl(0 1.2 {tpd} 1.2 {tpd + 1n} 0)
 Vsweep sweep_in 0 {sweep}
-Aseq_in [clk ready first sweep_in] [clk_d ready_d first_d sweep_d] seq_adc
-Asweep_n sweep_d sweep_n seq_inverter
+Vcase case_in 0 {case}
+Ben1 en1_in 0 V = (v(sweep_in) < 0.5 && (v(case_in) < 0.5 || abs(v(case_in) - 1) < 0.5)) ? 1 : 0
+Ben2 en2_in 0 V = (v(case_in) < 0.5 || abs(v(case_in) - 2) < 0.5) ? 1 : 0
+Ben3 en3_in 0 V = (v(sweep_in) < 0.5 && (v(case_in) < 0.5 || abs(v(case_in) - 3) < 0.5)) ? 1 : 0
+Aseq_in [clk ready first en1_in en2_in en3_in] [clk_d ready_d first_d en1 en2 en3] seq_adc
+Askip1 en1 skip1 seq_inverter
+Askip2 en2 skip2 seq_inverter
+Askip3 en3 skip3 seq_inverter
 Aready_n ready_d ready_n seq_inverter
 Aclk_n clk_d clk_n seq_inverter
 Aone one seq_one
@@ -31,7 +40,7 @@ Acount2 count2_n count1_n NULL ready_n count2 count2_n seq_flop
 Aarmed count2 armed seq_buffer
 
 * STAGE 1
-Ago1 [armed done1_n sweep_n] go1 seq_and
+Ago1 [armed done1_n en1] go1 seq_and
 Ahit1 go1 clk_d NULL NULL hit1 hit1_n seq_flop
 Aearly1 hit1 early1 seq_delay10
 Alate1 hit1 late1 seq_delay20
@@ -40,8 +49,9 @@ Apulse1 [early1 late1_n] pulse1 seq_and
 Adone1 one late1 NULL NULL done1 done1_n seq_flop
 
 * STAGE 2
-Aafter1 [done1 sweep_d] after1 seq_or
-Ago2 [armed after1 done2_n] go2 seq_and
+* Each stage starts once the stage before it is done or left out.
+Aafter1 [done1 skip1] after1 seq_or
+Ago2 [armed after1 done2_n en2] go2 seq_and
 Ahit2 go2 clk_d NULL NULL hit2 hit2_n seq_flop
 Aearly2 hit2 early2 seq_delay10
 Alate2 early2 late2 seq_delay_width
@@ -50,7 +60,9 @@ Apulse2 [early2 late2_n] pulse2 seq_and
 Adone2 one late2 NULL NULL done2 done2_n seq_flop
 
 * STAGE 3
-Ago3 [armed done2 done3_n sweep_n] go3 seq_and
+Apass2 [after1 skip2] pass2 seq_and
+Aafter2 [done2 pass2] after2 seq_or
+Ago3 [armed after2 done3_n en3] go3 seq_and
 Ahit3 go3 clk_d NULL NULL hit3 hit3_n seq_flop
 Afall3 hit3 clk_n NULL NULL fall3 fall3_n seq_flop
 Aearly3 fall3 early3 seq_delay30
@@ -60,8 +72,8 @@ Apulse3 [early3 late3_n] pulse3 seq_and
 Adone3 one late3 NULL NULL done3 done3_n seq_flop
 
 * STAGE 4
-Askip3 [done2 sweep_d] skip3 seq_and
-Aafter3 [done3 skip3] after3 seq_or
+Apass3 [after2 skip3] pass3 seq_and
+Aafter3 [done3 pass3] after3 seq_or
 Ago4 [armed after3] go4 seq_and
 Ahold4 [go4 hit4] keep4 seq_or
 Ahit4 keep4 clk_d NULL NULL hit4 hit4_n seq_flop

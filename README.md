@@ -255,7 +255,7 @@ takes about 10 minutes and is built only on request.
 | Bench | What it shows | Run time at tt, one thread |
 |---|---|---|
 | clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.85 CPU min alone (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`) |
-| pulses | Four wakes in one run: after power-up, after PD pulses of 10 and 20 ns in a high phase, and after a 1 us power-down of the running macro, then PD rising in a low phase. Violations over the run, the counted cycles and READY time of each wake | 12 min at slow, 10 min at fast (`signoff sim ... pulses --corner slow,fast -j 2`) |
+| pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and `sweep=1` the pulse-width sweep) | 12 min at slow, 10 min at fast (`signoff sim ... pulses --corner slow,fast -j 2`) |
 | spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 24 periods are measured | about 0.9 min a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`) |
 | loops | Regulator, TPC and replica loop gains | about 20 s |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
