@@ -208,8 +208,8 @@ every millivolt at vcomp is booked through S.
      - No circuit change. In the kit's model the sensor sits at 0.50 V at 1.7 uA (tt, 27 C), so
        dV is 0.765 V, and S is 3.9 per volt. The operating point is now given in ``tpc`` and in
        the compensation table.
-     - Bench ``core`` (vcomp 0.435 V, the needed vcomp 0.435 V, S 3.9 at tt) and row
-       ``replica_slope``.
+     - Bench ``core`` (vcomp 0.436 V, the needed vcomp 0.437 V, S 3.9 at tt, 27 C, in the
+       compensation table of the extracted core) and row ``replica_slope``.
    * - C2
      - OPA2's 3.6/16 um mirror adds 0.85 to 1 mV of input offset, so OPA2 alone costs 1.6 to
        1.9 mV at vcomp.
@@ -246,9 +246,11 @@ every millivolt at vcomp is booked through S.
      - The cmim share is nearer 16% than 10%, so the cmim corners move the frequency by more
        than 1%.
      - low
-     - No change. On the core bench the cmim corners move the frequency by about 1.6 to 1.9%
-       either way (slow against slow_lowrc, fast against fast_highrc at 27 C), which the
-       compensation table carries.
+     - No change. On the core bench of the schematic the cmim corners moved the frequency by
+       about 1.6 to 1.9% either way (slow against slow_lowrc, fast against fast_highrc at 27 C).
+       With the drawn core's trimmed plates (cmim share about 4%), the needed vcomp moves by
+       2.2 mV from slow to slow_lowrc and by 1.9 mV from fast to fast_highrc at 27 C, about
+       0.8% of frequency through S (compensation table of the extracted core).
      - The compensation table and the locked error goal.
    * - C6
      - The bow of about 2% at tt passes the plan's 1.5% bow row, and the error budget's rows no

@@ -233,9 +233,9 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 |---|---|
 | `make macro` | Sets everything up and runs the main job: the whole macro at typical, printing every clock figure |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
-| `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` |
-| `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. The file there was made before the vtp reset device and with the spread bench's earlier window of cycles 16 to 32 |
-| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md`. The file there was made before the vtp reset device of tpc, which the block benches hold off |
+| `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` (the file there is from the extracted core, largest error 4.66%) |
+| `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
+| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there only ptat_us misses its bar (17.1 to 17.5 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending` |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
@@ -255,7 +255,7 @@ takes about 10 minutes and is built only on request.
 | Bench | What it shows | Run time at tt, one thread |
 |---|---|---|
 | clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.85 CPU min alone (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`) |
-| pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and `sweep=1` the pulse-width sweep) | 12 min at slow, 10 min at fast (`signoff sim ... pulses --corner slow,fast -j 2`) |
+| pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and `sweep=1` the pulse-width sweep) | 6.9 min for the longest run (slow, case 3), 413 s for all six runs side by side (`signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`) |
 | spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 24 periods are measured | about 0.9 min a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`) |
 | loops | Regulator, TPC and replica loop gains | about 20 s |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
