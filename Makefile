@@ -49,7 +49,7 @@ crossings: setup
 macro: setup
 	signoff sim signoff/lubtick.toml clock --corner tt
 
-# PD pulse widths of 2 ns to 3 us at slow and fast, outside CI (75 CPU minutes, 38 minutes on two cores).
+# PD pulse widths of 2 ns to 3 us at slow and fast, outside CI (about 75 CPU minutes, 12 minutes on six cores).
 # The results, failures included, go into doc/pulse_sweep.md.
 pulse-sweep: $(VENV)/.done cosim
 	$(PYTHON) scripts/pulse_sweep.py

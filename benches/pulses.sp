@@ -5,7 +5,6 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 
 .param tpd=3u
 .param pulse_width=20n
-.param sweep=0
 .param case=0
 
 * PD STIMULUS
@@ -18,15 +17,14 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 * Stages 3 and 4 are timed from a CLK fall so that PD rises in the low phase at every corner. They are
 * armed on the CLK rise before it, because the CLK fall right after a short pulse comes before READY
 * has fallen and cleared the counter.
-* With sweep=1 only stages 2 and 4 run, for the pulse-width sweep. With case=1, 2 or 3 only that stage
-* and stage 4 run, so that the three wakes of the pulse cases run side by side in runs of their own,
-* each after its own power-up wake; case=0 runs every stage in one run.
+* With case=1, 2 or 3 only that stage and stage 4 run, so that the three wakes of the pulse cases run
+* side by side in runs of their own, each after its own power-up wake; case=0 runs every stage in one
+* run. The pulse-width sweep runs case=2 at each width.
 Vfirst first 0 pwl(0 1.2 {tpd} 1.2 {tpd + 1n} 0)
-Vsweep sweep_in 0 {sweep}
 Vcase case_in 0 {case}
-Ben1 en1_in 0 V = (v(sweep_in) < 0.5 && (v(case_in) < 0.5 || abs(v(case_in) - 1) < 0.5)) ? 1 : 0
+Ben1 en1_in 0 V = (v(case_in) < 0.5 || abs(v(case_in) - 1) < 0.5) ? 1 : 0
 Ben2 en2_in 0 V = (v(case_in) < 0.5 || abs(v(case_in) - 2) < 0.5) ? 1 : 0
-Ben3 en3_in 0 V = (v(sweep_in) < 0.5 && (v(case_in) < 0.5 || abs(v(case_in) - 3) < 0.5)) ? 1 : 0
+Ben3 en3_in 0 V = (v(case_in) < 0.5 || abs(v(case_in) - 3) < 0.5) ? 1 : 0
 Aseq_in [clk ready first en1_in en2_in en3_in] [clk_d ready_d first_d en1 en2 en3] seq_adc
 Askip1 en1 skip1 seq_inverter
 Askip2 en2 skip2 seq_inverter

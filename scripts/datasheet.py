@@ -100,10 +100,11 @@ def readme_table(run, values):
     agreement, where = ends("model_agreement", "max")
     lines.append(f"| Real-number model against transistors, frequency | within 1% | "
                  f"{values['model_agreement']['tt']:.3g}% | {agreement:.3g}% ({where}) | {met('model_agreement')} |")
-    logic = [value for name in ("logic_failures", "logic_unknowns") for value in values[name].values()]
+    # The logic and flow benches run once, with no corners, so each of their rows has one value.
+    once = {name: next(iter(values[name].values())) for name in ["logic_failures", "logic_unknowns", *FLOW_ROWS]}
     lines.append(f"| Wake logic: bench failures around the model, unknowns after reset | 0 | - | "
-                 f"{logic[0]:g}, {logic[1]:g} | {met('logic_failures')}, {met('logic_unknowns')} |")
-    flow = {name: next(iter(values[name].values())) for name in FLOW_ROWS}
+                 f"{once['logic_failures']:g}, {once['logic_unknowns']:g} | {met('logic_failures')}, {met('logic_unknowns')} |")
+    flow = once
     lines.append(f"| Wake logic flow: routing violations, setup and hold slack at slow and fast (5% derate) | "
                  f"0, at least 0 ns | - | {flow['flow_violations']:g}, setup {flow['flow_setup_slow']:.3f} and "
                  f"{flow['flow_setup_fast']:.3f} ns, hold {flow['flow_hold_slow']:.3f} and {flow['flow_hold_fast']:.3f} ns | "

@@ -7,7 +7,7 @@ from pathlib import Path
 WIDTHS_NS = [2, 20, 100, 300, 1000, 3000]
 CORNERS = ["slow", "fast"]
 COMMAND = ["signoff", "sim", "signoff/lubtick.toml", "pulses", "--corner", ",".join(CORNERS),
-           "--at", "sweep=1", "--at", "pulse_width=" + ",".join(f"{width}n" for width in WIDTHS_NS), "-j", "2"]
+           "--at", "case=2", "--at", "pulse_width=" + ",".join(f"{width}n" for width in WIDTHS_NS), "-j", "6"]
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -69,7 +69,7 @@ def report(out, command):
         " ".join(command),
         "```",
         "",
-        "Each run is the pulses bench with sweep=1. After the first wake, PD is pulsed for the given width",
+        "Each run is the pulses bench with case=2. After the first wake, PD is pulsed for the given width",
         "10 ns into a CLK high phase, and after the fresh count PD rises in a low phase and stays high. A run",
         "passes with no violation and READY within 25 us of every PD fall. Wake 2 is the wake after the pulse.",
         "",

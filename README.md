@@ -249,7 +249,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
 | `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
-| `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. The file there was made on the schematic of commit 2f33b9a, before the ring core was drawn; every width passed at both corners |
+| `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. In the file there (extracted osc_core, 702 s on six cores) every width passes at both corners, with READY 21.74 us at worst, after 100 ns at slow |
 | `make logic` | Runs the wake logic's self-checking testbench and its reset test in Icarus, as the logic bench does |
 | `make logic-fits` | Runs the model bench at tt, slow and fast at their own supply and temperature (about 6 CPU minutes) and writes each fit to `benches/model/fits/`, the model parameters that the logic bench uses; the files there are committed, so run it after a change to a circuit |
 | `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
@@ -264,7 +264,7 @@ takes about 10 minutes and is built only on request.
 | Bench | What it shows | Run time at tt, one thread |
 |---|---|---|
 | clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.85 CPU min alone (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`) |
-| pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and `sweep=1` the pulse-width sweep) | 6.9 min for the longest run (slow, case 3), 413 s for all six runs side by side (`signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`) |
+| pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and the pulse-width sweep runs case 2 at each width) | 6.9 min for the longest run (slow, case 3), 413 s for all six runs side by side (`signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`) |
 | spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 24 periods are measured | about 0.9 min a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`) |
 | loops | Regulator, TPC and replica loop gains | about 20 s |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
