@@ -89,6 +89,7 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - The clock bench at tt took 7.5 CPU minutes alone after the resizing for mismatch, against 4.1 before (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`). The cause was the charge tolerance of 1e-15 C that had been set for every bench to end the "timestep too small" stops of the startup and ptat benches: at ngspice's default of 1e-14 C the same run took 4.85 minutes and gave 7.953 MHz against 7.960 MHz (0.09%). The tighter tolerance is now set in the startup and ptat decks alone; with it there, their runs at slow and fast_highrc finished (`signoff sim signoff/lubtick.toml startup ptat --corner fast_highrc,slow`).
 - After the two mends above, the sign-off's critical path was still the pulses bench: its run at slow takes 12 minutes alone and starts only once the locked rows' 21 clock runs and 30 spread samples have been handed out. The spread bench now stops at the 24th clk_osc rise and measures cycles 8 to 24: over the 30 locked samples each frequency moved by +0.051% (standard deviation 0.018%) against cycles 16 to 32, and sigma/mean from 1.3398% to 1.3434%, at 0.9 instead of 1.4 minutes a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`, both windows on the same netlist). Starting the pulses bench from the operating point, as the spread bench does, failed: ngspice found no DC operating point of the whole macro at slow (gmin and source stepping both failed, also with 1000 iterations and 100 steps each), so the pulses bench still wakes from power-down. A 2 ns step limit instead of 1 ns saved no measurable time on the pulses bench at slow (12.3 against 12.0 minutes) and moved the clock bench's frequency by 0.07% at slow, -40 C, 3.6 V, so the limit stays at 1 ns. With the three changes, `.ci/run` on a clean clone of commit 05f41d3 took 28.5 minutes, the pulses bench's run at slow ending the specification check.
 - With the model's planted fault, the faults check reruns the model bench at tt after the specification check, about 1.5 minutes more at the end of a CI run that already took 28.2 minutes (CI run of commit 4fdac55). The pulses bench's four wakes in one run were still the critical path, so its three pulse cases now run side by side (parameter case, each run a power-up wake and one case): the longest run, slow with the 1 us power-down, takes 6.9 minutes against about 12, with the same figures (0 violations, READY 20.807 us at slow; `signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`).
+- The first pulse-width sweep after that change started 36 runs instead of 12 (`make pulse-sweep`): signoff sim takes a bench's parameters from the rows' `at` values unless `--at` names them, so each width ran at case 1, 2 and 3 with sweep=1, and at cases 1 and 3 that left no stage with a pulse. The sweep was stopped, the sweep parameter was dropped, and the sweep now runs case=2, which is stages 2 and 4 alone; it then gave 12 runs, all passing.
 
 ## Wake logic flow
 
