@@ -1,6 +1,7 @@
 // Self-checking testbench of the wake logic inside the real-number model of the macro.
 // The model's fitted parameters and the supply and temperature come as plusargs, from one of the
-// fit files that the model bench writes (benches/logic.sh runs the bench once for each).
+// fit files in benches/model/fits/ that make logic-fits writes from the model bench; benches/logic.sh
+// runs the testbench once for each.
 `timescale 1ns / 1ps
 
 module lubtick_wake_tb;
