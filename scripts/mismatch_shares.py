@@ -50,9 +50,9 @@ def copy_with_mismatch_on(cells, root, folder):
     config = config.split("# REVIEW ROWS")[0].split("# PLANTED FAULTS")[0]
     # The extraction of a drawn cell would drop the nominal settings of its schematic, so every cell runs
     # from its schematic here.
-    config, layouts = re.subn(r"(?m)^\[\[cell\]\]\n(?:\w+ = .*\n)+", "", config)
-    if layouts == 0 and "[[cell]]" in config:
-        raise SystemExit("the configuration's [[cell]] entry was not recognised")
+    config = re.sub(r"(?m)^\[\[cell\]\]\n(?:\w+ = .*\n)+", "", config)
+    if "[[cell]]" in config:
+        raise SystemExit("a [[cell]] entry of the configuration was not recognised")
     (folder / "signoff/shares.toml").write_text(config)
 
 
