@@ -25,12 +25,13 @@ delay: $(VENV)/.done
 	$(PYTHON) scripts/delay_table.py --temp 125
 
 # COMPENSATION TABLE
-# The core bench at every corner from -40 to 125 C, about 50 CPU minutes, outside CI.
-COMPENSATION_RUN := signoff sim signoff/lubtick.toml core --corner tt,slow,fast,slow_lowrc,fast_highrc --at temp=-40,-20,0,20,27,40,60,80,100,125 --out build/compensation
+# The core bench at every MOS corner with typical, low and high R and C, from -40 to 125 C, outside CI
+# (150 runs, about 150 CPU minutes). The script writes its own configuration to build/compensation/map.toml
+# from signoff/lubtick.toml, because the locked configuration holds only five corners.
+COMPENSATION_JOBS ?= 6
 
 compensation: setup
-	$(COMPENSATION_RUN)
-	$(PYTHON) scripts/compensation_table.py build/compensation/spec/core --command "$(COMPENSATION_RUN)"
+	$(PYTHON) scripts/compensation_table.py -j $(COMPENSATION_JOBS)
 
 # MISMATCH SHARES
 # The spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI
@@ -39,7 +40,7 @@ mismatch-shares: setup
 	$(PYTHON) scripts/mismatch_shares.py
 
 # CROSSINGS
-# Each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, into doc/crossings.md
+# Each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, into doc/crossings.md
 # (33 minutes, 35 CPU minutes: the runs go one bench and corner at a time).
 crossings: setup
 	$(PYTHON) scripts/crossings.py

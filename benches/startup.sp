@@ -23,9 +23,14 @@ Rclken clk_en 0 10k
 
 * BLOCKS
 xbias vdd 0 pd_hv ib_reg ib_tpc ib_rep ib_d2s ib_pd bgood bias
-xreg vdd 0 vbg ib_reg pd_hv bgood vreg regulator
+xreg vdd 0 vbg ib_reg pd_hv bgood vreg vreg regulator
 xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv ptat_good pd_ctrl
-xptat vdd 0 vreg pd_hv iptat igate ptat_good ptat
+xptat vdd 0 vreg pd_hv iptat igate ptat_good rp ptat
+* tpc's Rp, four unit strips from VREG to ptat's RP
+XRp1 vreg rp1 0 rppd w=1u l=40u b=0
+XRp2 rp1 rp2 0 rppd w=1u l=40u b=0
+XRp3 rp2 rp3 0 rppd w=1u l=40u b=0
+XRp4 rp3 rp 0 rppd w=1u l=40u b=0
 * tpc sensor-source gate, about 120 kOhm to VREG
 XRgate vreg igate 0 rppd w=0.5u l=235u b=0
 
@@ -60,7 +65,7 @@ Cpdlv pd_lv 0 5f
 
 .control
 save v(vdd) v(vreg) v(pd) v(por_n) i(vprobe) i(vsup) i(vload) i(vd2s) v(ib_d2s) i(vptat) v(ptat_good)
-+ v(xptat.pg) v(xptat.nd) v(xptat.sp) v(xptat.nc) v(xptat.weak) v(xptat.startb) v(xptat.rx)
++ v(xptat.pg) v(xptat.nd) v(rp) v(xptat.nc) v(xptat.weak) v(xptat.startb) v(xptat.rx)
 * With a 20 ns step limit ngspice stopped with "timestep too small" at node vdd at slow and fast_highrc.
 tran 5n $&t_end 0 10n
 let vfin = v(vdd)[length(v(vdd))-1]
@@ -75,7 +80,7 @@ meas tran vreg_peak_v max v(vreg) from=0 to=$&t_end
 * The spread of the VREG-domain nodes and VSS at each time point bounds every pair of lv terminals.
 let lvhi = 0*time
 let lvlo = 0*time
-foreach node vreg ib_d2s ptat_good xptat.pg xptat.nd xptat.sp xptat.nc xptat.weak xptat.startb xptat.rx
+foreach node vreg ib_d2s ptat_good xptat.pg xptat.nd rp xptat.nc xptat.weak xptat.startb xptat.rx
   let lvhi = lvhi + (v($node) - lvhi)*(v($node) gt lvhi)
   let lvlo = lvlo + (v($node) - lvlo)*(v($node) lt lvlo)
 end

@@ -13,12 +13,12 @@
 
 * SUPPLY AND POWER-DOWN
 xbias VDD VSS PD_HV IB_REG IB_TPC IB_REP IB_D2S IB_PD BGOOD bias
-xreg VDD VSS VBG IB_REG PD_HV BGOOD VREG regulator
+xreg VDD VSS VBG IB_REG PD_HV BGOOD VREG VREG regulator
 xpd VDD VSS VREG PD CLK_EN IB_PD PD_HV PD_LV POR_N POR_HV PTAT_GOOD pd_ctrl
-xptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD ptat
+xptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD RP ptat
 
 * COMPENSATED OSCILLATOR
-xtpc VDD VSS VREG IB_TPC IPTAT IGATE VCOMP PD_HV tpc
+xtpc VDD VSS VREG IB_TPC IPTAT IGATE VCOMP PD_HV RP tpc
 xrep VDD VSS VREG IB_REP VCOMP VREP VCS VCTRL replica_amp
 xosc VREG VSS VCS VCTRL VREP OUTP OUTN POR_N osc_core
 

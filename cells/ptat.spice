@@ -1,34 +1,42 @@
-.subckt ptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD
+.subckt ptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD RP
 
 * DELTA-VGS PAIR
 * Each group sits in its own n-well tied to its source, so the body effect does not enter Delta-VGS.
-XMa1 pg pg VREG VREG sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit of 160 um2, 0.13 mV of pair mismatch with 2 against 16
-XMa2 pg pg VREG VREG sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb1 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb2 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb3 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb4 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb5 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb6 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb7 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb8 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb9 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb10 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb11 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb12 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb13 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb14 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb15 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-XMb16 nd pg sp sp sg13_lv_pmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
-
-* RP
-* Two 1 um strips side by side in each unit: i_ptat in the pair is twice the output's 0.93 uA at 27 C, so that
-* the mirror's diode node settles twice as fast for the same gate per unit of output current.
-XRp1 VREG r1 VSS rppd w=2u l=63.6u b=0
-XRp2 r1 r2 VSS rppd w=2u l=63.6u b=0
-XRp3 r2 r3 VSS rppd w=2u l=63.6u b=0
-XRp4 r3 r4 VSS rppd w=2u l=63.6u b=0
-XRp5 r4 sp VSS rppd w=2u l=63.6u b=0
+* Both groups run deep in weak inversion, so Delta-VGS hardly moves with the current and i_ptat follows
+* 1/Rp between the rppd corners. With 2 against 16 units of 40/4 um, i_ptat moved 1.249 for 1.221 of sheet resistance.
+XMa1 pg pg VREG VREG sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit of 60 um2 in 10 um fingers, 0.17 mV of pair mismatch with 3 against 30
+XMa2 pg pg VREG VREG sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMa3 pg pg VREG VREG sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb1 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb2 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb3 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb4 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb5 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb6 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb7 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb8 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb9 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb10 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb11 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb12 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb13 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb14 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb15 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb16 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb17 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb18 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb19 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb20 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb21 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb22 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb23 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb24 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb25 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb26 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb27 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb28 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb29 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb30 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
 
 * NMOS MIRROR
 XMn1 pg nd VSS VSS sg13_lv_nmos w=8u l=60u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u  ; two 4/60 um units, gm/ID near 7 at 1.9 uA

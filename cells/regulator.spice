@@ -1,4 +1,4 @@
-.subckt regulator VDD VSS VBG IB PD_HV BGOOD VREG
+.subckt regulator VDD VSS VBG IB PD_HV BGOOD VREG VFB
 
 * BIAS
 XMB0 IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA diode, IB 0.8 to 1 V below VDD
@@ -11,7 +11,7 @@ XMB4 ss IB VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 * 1 uA a side at gm/ID about 13 sets the 1 MHz crossing with Cc
 XMA n1 VBG tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 1 uA at gm/ID 13, 72 um2 for VREG's offset
 XMSS n1 ss tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; as XMA, takes the tail while ss is below VBG
-XMF nm VREG tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; as XMA
+XMF nm VFB tail VDD sg13_hv_pmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; as XMA
 XML1 nm nm VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA mirror load, long for gain, 16 um2 for VREG's offset
 XML2 n1 nm VSS VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XML1
 

@@ -1,4 +1,4 @@
-.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV
+.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV RP
 
 * OPA2 BIAS
 XMb IB IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA in, IB 0.8 to 1 V below VDD
@@ -24,16 +24,40 @@ XRz ncz VCOMP VSS rppd w=0.5u l=35u b=0
 
 * FEEDBACK DIVIDER AND TEMPERATURE TERM
 * dV = VREG - VCOMP = k s + Rl IPTAT - (Rl/Rg) VREG, with k = 1 + Rl/Ru + Rl/Rg and s the sensor's Vsg.
-* Every term is a ratio of 1 um wide rppd, as is ptat's Rp, so the resistor corners do not enter.
-XRu VREG IPTAT VSS rppd w=1u l=99.72u b=24  ; Ru, 660 kOhm
-XRl IPTAT VCOMP VSS rppd w=1u l=101.38u b=10  ; Rl, 295 kOhm, c = 0.92 mV/K with 0.93 uA of i_ptat
-XRg IPTAT VSS VSS rppd w=1u l=98.96u b=34  ; Rg, 923 kOhm, takes D = 0.38 V off dV
+* Every resistor is a string of straight 1 um rppd strips, as is Rp, so the resistor corners do not enter.
+* Units of 40 um (10.35 kOhm) set the ratios; Rg and Rb, which set only D and the VREG fraction, take
+* 320 um strips of the same width.
+XRu1 VREG u1 VSS tpc_unit4  ; Ru, 20 units, 207 kOhm
+XRu2 u1 u2 VSS tpc_unit4
+XRu3 u2 u3 VSS tpc_unit4
+XRu4 u3 u4 VSS tpc_unit4
+XRu5 u4 IPTAT VSS tpc_unit4
+XRl1 IPTAT l1 VSS tpc_unit4  ; Rl, 22 units, 228 kOhm: Rl/Rp = 5.5, c = 0.70 mV/K
+XRl2 l1 l2 VSS tpc_unit4
+XRl3 l2 l3 VSS tpc_unit4
+XRl4 l3 l4 VSS tpc_unit4
+XRl5 l4 l5 VSS tpc_unit4
+XRl6 l5 l6 VSS rppd w=1u l=40u b=0
+XRl7 l6 VCOMP VSS rppd w=1u l=40u b=0
+XRg1 IPTAT g1 VSS tpc_long4  ; Rg, 196 units, 2.03 MOhm: D = 0.135 V
+XRg2 g1 g2 VSS tpc_long4
+XRg3 g2 g3 VSS tpc_long4
+XRg4 g3 g4 VSS tpc_long4
+XRg5 g4 g5 VSS tpc_long4
+XRg6 g5 g6 VSS tpc_long4
+XRg7 g6 VSS VSS tpc_unit4
+
+* PTAT RESISTOR
+* ptat's Delta-VGS across Rp sets i_ptat. Rp sits here, among Rl's units, because Rl/Rp sets c.
+XRp VREG RP VSS tpc_unit4  ; 4 units, 41.4 kOhm
 
 * SENSOR CURRENT
 * The source gate sits a VREG fraction plus a PTAT voltage below VREG, so the source runs near threshold
 * when cold and well above it when hot. The sensor's process gain then grows with temperature.
-XRa VREG IGATE VSS rppd w=1u l=92.27u b=4  ; 122 kOhm
-XRb IGATE VSS VSS rppd w=1u l=99.72u b=24  ; 660 kOhm, so a = 0.16 and 0.36 V of PTAT drive at 27 C
+XRa1 VREG a1 VSS tpc_unit4  ; Ra, 12 units, 124 kOhm
+XRa2 a1 a2 VSS tpc_unit4
+XRa3 a2 IGATE VSS tpc_unit4
+XRb IGATE VSS VSS tpc_long8  ; Rb, 64 units, 662 kOhm: a = 0.16 and 0.38 V of PTAT drive at 27 C
 XMcs ns IGATE VREG VREG sg13_lv_pmos w=8.82u l=32u as=3p ad=3p ps=18.32u pd=18.32u  ; current source near threshold, where its
 * threshold mismatch moves the sensor current most: 282 um2. W is 10% above the 2/8 um W/L of the fitted cut,
 * because the kit's current still falls with L here; vcomp then moves by 1.5 mV at most over corners and temperature.
@@ -41,9 +65,28 @@ XMmsd ns ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u 
 XMmso vtp ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; matched to XMmsd
 
 * THRESHOLD SENSOR
-XMsen vtp vtp VREG VREG sg13_lv_pmos w=200u l=1u as=68p ad=68p ps=400.7u pd=400.7u  ; weak inversion at about 2 uA
+XMsen vtp vtp VREG VREG sg13_lv_pmos w=80u l=4u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; weak inversion, 0.7 uA at 27 C, in 10 um fingers
 * With the sensor off, its gate capacitance carries vtp up with VREG, and only the source current, tens of
 * nA when cold at ss, pulls it back. vtp is held at VSS in power-down, so the diode charges it from below.
 XMrst vtp PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; power-down reset of vtp
 
 .ends tpc
+
+.subckt tpc_unit4 A B VSS
+XR1 A n1 VSS rppd w=1u l=40u b=0
+XR2 n1 n2 VSS rppd w=1u l=40u b=0
+XR3 n2 n3 VSS rppd w=1u l=40u b=0
+XR4 n3 B VSS rppd w=1u l=40u b=0
+.ends tpc_unit4
+
+.subckt tpc_long4 A B VSS
+XR1 A n1 VSS rppd w=1u l=320u b=0
+XR2 n1 n2 VSS rppd w=1u l=320u b=0
+XR3 n2 n3 VSS rppd w=1u l=320u b=0
+XR4 n3 B VSS rppd w=1u l=320u b=0
+.ends tpc_long4
+
+.subckt tpc_long8 A B VSS
+XS1 A m VSS tpc_long4
+XS2 m B VSS tpc_long4
+.ends tpc_long8

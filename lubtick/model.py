@@ -116,18 +116,32 @@ def need(values, names, where):
 
 # RESISTOR COPIES
 def resistor_copies(netlist_text, cell, names):
-    """Deck lines that put 1 V across a copy of each named rppd of a cell, and the prints of their values."""
-    inside = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", netlist_text)
+    """Deck lines that put 1 V across a copy of each named resistor string of a cell, and the prints of their values.
+
+    A name such as XRl takes every instance XRl, XRl1, XRl2 ... of the cell, with their nodes renamed, so
+    that a string of unit strips and of the cell's own string subcircuits is copied as drawn. The string's
+    ends are the cell's ports that it touches; VSS is ground.
+    """
+    inside = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)$(.*?)^\.ends", netlist_text)
     if not inside:
         raise ModelError(f"the netlist has no subcircuit {cell}")
+    ports = set(inside.group(1).split())
     lines, prints = [], []
     for name in names:
-        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\S+\s+(rppd\s+.*?)\s*(;.*)?$", inside.group(0))
+        found = re.findall(rf"(?im)^({name}\d*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+.*?)\s*(?:;.*)?$", inside.group(2))
         if not found:
-            raise ModelError(f"subcircuit {cell} has no rppd {name}")
-        node = f"r_{cell}_{name}".lower()
-        lines += [f"V{node} {node} 0 1", f"X{node} {node} 0 0 {found.group(1)}"]
-        prints += [f"let {node} = -1 / i(v{node})", f'echo "{node} = $&{node}"']
+            raise ModelError(f"subcircuit {cell} has no resistor {name}")
+        tag = f"r_{cell}_{name}".lower()
+        nodes = lambda node: "0" if node == "VSS" else f"{tag}_{node}".lower()
+        ends = sorted({node for item in found for node in item[1:3] if node in ports and node != "VSS"})
+        if not 1 <= len(ends) <= 2 or len(ends) == 1 and not any("VSS" in item[1:3] for item in found):
+            raise ModelError(f"resistor {name} of {cell} has no two ends among the ports")
+        for instance, a, b, bulk, rest in found:
+            lines.append(f"X{tag}_{instance} {nodes(a)} {nodes(b)} {nodes(bulk)} {rest}")
+        lines.append(f"V{tag} {nodes(ends[0])} 0 1")
+        if len(ends) == 2:
+            lines.append(f"V{tag}_end {nodes(ends[1])} 0 0")
+        prints += [f"let {tag} = -1 / i(v{tag})", f'echo "{tag} = $&{tag}"']
     return "\n".join(lines), "\n".join(prints)
 
 

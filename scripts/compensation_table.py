@@ -1,72 +1,158 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import re
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "slow", "slow_lowrc", "fast", "fast_highrc"]
-FIGURES = ["freq_mhz", "vcomp_v", "vcomp_need_v", "slope_per_v", "need_residual_pct"]
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+PASSIVES = {"": None, "_lowrc": "bcs", "_highrc": "wcs"}
+TEMPS = [-40, -20, 0, 20, 27, 40, 60, 80, 100, 125]
+LOCKED = {"tt": "tt", "slow": "ss_highrc", "fast": "ff_lowrc", "slow_lowrc": "ss_lowrc", "sf_lowrc": "sf_lowrc"}
+FIGURES = ["freq_mhz", "vcomp_v", "vcomp_need_v", "slope_per_v"]
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+
+
+def toml_table(header, table):
+    return [header] + [f"{key} = {toml_value(value)}" for key, value in table.items()] + [""]
+
+
+def map_corners():
+    for process in PROCESSES:
+        for suffix, passives in PASSIVES.items():
+            corner = {"name": process + suffix, "process": process, "vdd": 3.3, "temp": 27}
+            if passives:
+                corner.update(res=passives, cap=passives, hbt=passives)
+            corner["params"] = {"vcore": 1.2, "vbg": 1.2}
+            yield corner
+
+
+def write_config(path):
+    """The core bench of signoff/lubtick.toml with every MOS corner against every passive pairing."""
+    project = tomllib.loads(Path("signoff/lubtick.toml").read_text())
+    locked = tomllib.loads(Path(project["include"]).read_text())
+    lines = [f"kind = {toml_value(locked['kind'])}", f"kit = {toml_value(locked['kit'])}", ""]
+    lines += toml_table("[models]", locked["models"])
+    lines += toml_table("[library]", project["library"])
+    for cell in project.get("cell", []):
+        lines += toml_table("[[cell]]", cell)
+    lines += toml_table("[spice]", project["spice"])
+    lines += toml_table("[[bench]]", next(bench for bench in project["bench"] if bench["name"] == "core"))
+    for corner in map_corners():
+        lines += toml_table("[[corner]]", corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
 
 
 def read_run(folder):
-    """The figures that one core bench run printed, by name."""
+    """The run's figures, or None and the first error line of its log."""
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
     values = {}
-    for line in (folder / "run.log").read_text().splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line.strip())
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
         if match and match.group(1) in FIGURES:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 pass
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise SystemExit(f"{folder}: no {', '.join(missing)} in run.log")
-    return values
+    if all(name in values for name in FIGURES):
+        return values, ""
+    errors = [line.strip() for line in text.splitlines() if re.search(r"error|too small|abort|fail", line, re.I)]
+    return None, errors[0] if errors else ("no run.log" if not log.exists() else "no figures in run.log")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Table of the vcomp that the ring needs against the vcomp that tpc gives")
-    parser.add_argument("runs", help="the core bench's run folders, build/compensation/spec/core")
-    parser.add_argument("--command", required=True, help="the command that made the runs, for the heading")
-    parser.add_argument("--out", default="doc/compensation.md")
-    args = parser.parse_args()
-
-    table = {}
-    for folder in sorted(Path(args.runs).iterdir()):
-        match = re.match(r"(.+)_temp_(-?[\d.]+)$", folder.name)
-        if match:
-            table[(match.group(1), float(match.group(2)))] = read_run(folder)
-    if ("tt", 27.0) not in table:
-        raise SystemExit("no run at tt, 27 C, so there is no typical to refer to")
-    typical = table[("tt", 27.0)]["freq_mhz"]
-
+def write_table(runs, corners, temps, command, out):
+    table = {(corner, temp): read_run(runs / f"{corner}_temp_{temp}") for corner in corners for temp in temps}
+    typical, failure = table.get(("tt", 27), (None, "not in the map"))
+    if typical is None:
+        raise SystemExit(f"no typical to refer to, tt at 27 C: {failure}")
+    reference = typical["freq_mhz"]
     lines = [
-        "# Compensation against the ring's need",
+        "# Compensation over every MOS corner",
         "",
-        f"Generated by `scripts/compensation_table.py` from the core bench runs of `{args.command}` (osc_core from "
-        "its extraction and the other blocks from their schematics, VREG held at 1.2 V). For every corner and temperature the bench first runs the closed loop of ptat, tpc, "
-        "the replica loop and the ring, and then forces vcomp through the replica loop and searches for the vcomp "
-        "at which the ring runs at 8.000 MHz. S is the slope of ln f against vcomp there, per volt.",
+        f"Generated by `scripts/compensation_table.py` (`make compensation`) from `{command}`, whose configuration "
+        "the script makes from the core bench, cells and options of `signoff/lubtick.toml` (osc_core from its "
+        "extraction and the other blocks from their schematics, VREG held at 1.2 V, VDD at 3.3 V).",
         "",
-        f"The error is the closed-loop frequency against the closed-loop typical ({typical:.4f} MHz at tt, 27 C).",
+        "For every corner and temperature the bench first runs the closed loop of ptat, tpc, the replica loop and "
+        "the ring, and then forces vcomp through the replica loop and searches for the vcomp at which the ring runs "
+        "at 8.000 MHz. S is the slope of ln f against vcomp there, per volt. Every MOS corner is run with typical "
+        "passives and with rppd, cap_cmim and the HBT all at bcs (lowrc) or all at wcs (highrc). The locked "
+        "corners are tt, slow (ss_highrc), fast (ff_lowrc), slow_lowrc (ss_lowrc) and sf_lowrc.",
+        "",
+        f"The error is the closed-loop frequency against the closed-loop typical ({reference:.4f} MHz at tt, 27 C).",
         "",
         "| Corner | Temperature (C) | Needed vcomp (V) | S (1/V) | tpc vcomp (V) | vcomp error (mV) | Frequency (MHz) | Error against typical (%) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    worst = 0.0
-    for corner in CORNERS:
-        for (name, temp), values in sorted(table.items(), key=lambda item: item[0][1]):
-            if name != corner:
-                continue
-            error = 100 * (values["freq_mhz"] / typical - 1)
-            worst = max(worst, abs(error))
-            lines.append(f"| {corner} | {temp:g} | {values['vcomp_need_v']:.4f} | {values['slope_per_v']:.2f} | "
-                         f"{values['vcomp_v']:.4f} | {1000 * (values['vcomp_v'] - values['vcomp_need_v']):+.1f} | "
-                         f"{values['freq_mhz']:.4f} | {error:+.2f} |")
-    lines += ["", f"The largest error in the table is {worst:.2f}%. The core bench holds VREG ideal and has no d2s, "
-              "so the locked error goal, from the clock bench of the whole macro, is the binding figure.", ""]
-    Path(args.out).write_text("\n".join(lines))
-    print(f"wrote {args.out}: {len(table)} runs, largest error {worst:.2f}%")
+    errors, failures = {}, []
+    for (corner, temp), (values, failure) in table.items():
+        if values is None:
+            failures.append(f"{corner} at {temp:g} C")
+            lines.append(f"| {corner} | {temp:g} | failed: {failure.replace('|', '/')} | | | | | |")
+            continue
+        errors[(corner, temp)] = error = 100 * (values["freq_mhz"] / reference - 1)
+        lines.append(f"| {corner} | {temp:g} | {values['vcomp_need_v']:.4f} | {values['slope_per_v']:.2f} | "
+                     f"{values['vcomp_v']:.4f} | {1000 * (values['vcomp_v'] - values['vcomp_need_v']):+.1f} | "
+                     f"{values['freq_mhz']:.4f} | {error:+.2f} |")
+
+    (corner, temp), error = max(errors.items(), key=lambda item: abs(item[1]))
+    lines += ["", "## Worst points", "",
+              f"The largest error over the map is {error:+.2f}% at {corner}, {temp:g} C.", ""]
+    interior = [(name, mapped) for name, mapped in LOCKED.items() if mapped in corners]
+    if interior:
+        lines += ["The worst interior point (between -40 and 125 C) of each locked corner is:", "",
+                  "| Locked corner | Map corner | Temperature (C) | Error against typical (%) |", "|---|---|---|---|"]
+    for name, mapped in interior:
+        points = {temp: value for (corner, temp), value in errors.items() if corner == mapped and -40 < temp < 125}
+        if points:
+            temp = max(points, key=lambda key: abs(points[key]))
+            lines.append(f"| {name} | {mapped} | {temp:g} | {points[temp]:+.2f} |")
+        else:
+            lines.append(f"| {name} | {mapped} | no interior run gave figures | |")
+    lines += ["", f"{len(failures)} of {len(table)} runs failed" + (f": {', '.join(failures)}." if failures else "."),
+              "", "The core bench holds VREG ideal and has no d2s, so the locked error goal, from the clock bench of "
+              "the whole macro, is the binding figure.", ""]
+    out.write_text("\n".join(lines))
+    print(f"wrote {out}: {len(table)} runs, {len(failures)} failed, largest error {error:+.2f}% at {corner}, {temp:g} C")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The core bench over every MOS corner, passive pairing and temperature")
+    parser.add_argument("-j", dest="cores", type=int, default=6)
+    parser.add_argument("--corners", default=",".join(corner["name"] for corner in map_corners()))
+    parser.add_argument("--temps", default=",".join(str(temp) for temp in TEMPS))
+    parser.add_argument("--folder", default="build/compensation", help="configuration and runs")
+    parser.add_argument("--out", default="doc/compensation.md")
+    parser.add_argument("--table-only", action="store_true", help="table from the runs already in the folder")
+    args = parser.parse_args()
+    corners = args.corners.split(",")
+    temps = [float(temp) for temp in args.temps.split(",")]
+
+    folder = Path(args.folder)
+    config = folder / "map.toml"
+    command = (f"signoff sim {config} core --corner {args.corners} --at temp={args.temps} "
+               f"-j {args.cores} --out {folder / 'runs'}")
+    if not args.table_only:
+        write_config(config)
+        print(command, flush=True)
+        subprocess.run(command.split())
+    write_table(folder / "runs/spec/core", corners, temps, command, Path(args.out))
     return 0
 
 

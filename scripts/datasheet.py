@@ -44,6 +44,8 @@ README_ROWS = [
     ("Regulator phase margin", "at least 45 deg", "regulator_margin", None, " deg", "min"),
     ("TPC loop phase margin", "at least 45 deg", "tpc_margin", None, " deg", "min"),
     ("Replica loop phase margin", "at least 45 deg", "replica_margin", None, " deg", "min"),
+    ("Frequency change per change of VBG at tt (project row)", "at most 0.5 %/%", "vbg_sensitivity", None, " %/%", "max"),
+    ("i_ptat against 1/Rp between the rppd corners at ss (project row)", "within 0.3%", "iptat_rp_ratio", None, "%", "max"),
 ]
 FLOW_ROWS = ["flow_violations", "flow_setup_slow", "flow_hold_slow", "flow_setup_fast", "flow_hold_fast"]
 README_START = "<!-- results: written by scripts/datasheet.py --readme from the run named above -->"
@@ -77,7 +79,7 @@ def readme_table(run, values):
 
     error = figures["freq_error_pct"]
     lines = [
-        "| Figure | Specification | Typical | Worst | Met |",
+        "| Figure | Limit | Typical | Worst | Met |",
         "|---|---|---|---|---|",
         f"| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | {values['freq_typ']['tt']:.3f} MHz | - | {met('freq_typ')} |",
         f"| Untrimmed error over corners | within 7% | - | {error:.2f}% | {'met' if error <= 7 else 'not met'} |",
@@ -239,6 +241,13 @@ def main():
         lines += ["", "## Untrimmed frequency error",
                   "", f"Against the typical of {typical:.4g} MHz, the worst frequency is {worst:.4g} MHz at {where},",
                   f"an error of {100 * (worst / typical - 1):+.1f}% against the specification's 7%."]
+    sensitivity = values.get("vbg_sensitivity", {}).get("tt")
+    if sensitivity is None:
+        raise SystemExit("the run has no vbg_sensitivity at tt")
+    lines += ["", "## Bandgap voltage",
+              "", f"The frequency moves by {sensitivity:.3g}% for each 1% of VBG at tt, 27 C (row vbg_sensitivity: the core",
+              "bench with VREG at 1.188 and 1.212 V in place of the regulator). The specification's error is taken",
+              "with VBG at 1.2 V."]
     lines += drawn_section(args.drawn) + faults_section([args.run, *args.drawn]) + CURVES
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")

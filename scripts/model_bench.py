@@ -16,7 +16,7 @@ DC_TEMPS = (-40.0, 27.0, 125.0)
 VREG_STEP = 0.01
 VCOMP_STEP = 0.015
 TPC_RESISTORS = ["XRl", "XRu", "XRg"]
-PTAT_RESISTORS = ["XRp1", "XRp2", "XRp3", "XRp4", "XRp5"]
+PTAT_RESISTORS = ["XRp"]
 
 
 def fit_sequence(values):
@@ -54,7 +54,7 @@ def main():
     # TPC AT DC
     netlist_text = netlist.read_text()
     tpc_lines, tpc_prints = resistor_copies(netlist_text, "tpc", TPC_RESISTORS)
-    ptat_lines, ptat_prints = resistor_copies(netlist_text, "ptat", PTAT_RESISTORS)
+    ptat_lines, ptat_prints = resistor_copies(netlist_text, "tpc", PTAT_RESISTORS)
     tokens = {"VREG": f"{vreg:.6f}", "VREG_HIGH": f"{vreg + VREG_STEP:.6f}",
               "RESISTORS": tpc_lines + "\n" + ptat_lines, "RESISTOR_PRINTS": tpc_prints + "\n" + ptat_prints}
     sensor, offset, gain = [], [], []
@@ -62,7 +62,7 @@ def main():
         values = run_deck(f"tpc_dc_{temp:g}", deck_text("tpc_dc.sp", header, netlist, temp, tokens), folder, temp)
         sen, off, iptat, sen_high = need(values, ["sensor_v", "offset_v", "iptat_a", "sensor_high_v"], f"tpc deck at {temp:g} C")
         rl, ru, rg = need(values, [f"r_tpc_{name.lower()}" for name in TPC_RESISTORS], f"tpc deck at {temp:g} C")
-        rp = sum(need(values, [f"r_ptat_{name.lower()}" for name in PTAT_RESISTORS], f"tpc deck at {temp:g} C"))
+        rp = sum(need(values, [f"r_tpc_{name.lower()}" for name in PTAT_RESISTORS], f"tpc deck at {temp:g} C"))
         sensor.append((temp, sen))
         offset.append((temp, off))
         gain.append((temp, iptat * rp / thermal_voltage(temp)))

@@ -15,6 +15,13 @@ DEVICES = {
 }
 COLUMNS = ["vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "vth", "cgg_per_um"]
 
+# The kit's sg13_lv models change with the width of one finger, so the tables above are taken at the
+# 10 um finger that the cells draw, and this sweep shows how far Vgs moves with the finger width.
+FINGER_WIDTHS = [1, 2, 5, 10, 20, 30, 50, 100, 200]
+FINGER_CURRENTS = [10e-9, 1e-6]
+FINGER_LENGTHS = [1, 4]
+FINGER_COLUMNS = ["finger_um", "length_um", "id_per_um", "vgs_lv_nmos", "vgs_lv_pmos", "vgs_hv_nmos", "vgs_hv_pmos"]
+
 
 def sweep(device, length, temp, folder):
     spec = DEVICES[device]
@@ -47,6 +54,40 @@ wrdata table.txt v(g) {probe}[ids] {probe}[gm] {probe}[gds] {probe}[cgg] {probe}
     return rows
 
 
+def finger_sweep(temp, folder):
+    """Diode-connected single fingers of each device at a fixed current per micron of width."""
+    devices = ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"]
+    lines = []
+    for index, device in enumerate(devices):
+        if DEVICES[device]["sign"] > 0:
+            lines.append(f"XM{index} dn{index} dn{index} 0 0 {device} w=10u l=1u ng=1")
+            lines.append(f"I{index} vsup dn{index} 1u")
+        else:
+            lines.append(f"XM{index} dp{index} dp{index} 0 0 {device} w=10u l=1u ng=1")
+            lines.append(f"I{index} dp{index} 0 1u")
+    deck = [f"* Vgs against finger width", kit.header(temp=temp), "Vsup vsup 0 3.3", *lines, ".control"]
+    for length in FINGER_LENGTHS:
+        for width in FINGER_WIDTHS:
+            for current in FINGER_CURRENTS:
+                for index, device in enumerate(devices):
+                    deck.append(f"alter @n.xm{index}.n{device}[w] = {width}u")
+                    deck.append(f"alter @n.xm{index}.n{device}[l] = {length}u")
+                    deck.append(f"alter i{index} dc = {current * width:.6g}")
+                deck.append("op")
+                deck.append(f'echo "finger {width} {length} {current:.6g} $&v(dn0) $&v(dp1) $&v(dn2) $&v(dp3)"')
+    deck += [".endc", ".end", ""]
+    log = kit.run("\n".join(deck), folder)
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[0] == "finger":
+            width, length, current, nmos, pmos, hv_nmos, hv_pmos = (float(word) for word in words[1:])
+            rows.append([width, length, current, nmos, -pmos, hv_nmos, -hv_pmos])
+    if len(rows) != len(FINGER_WIDTHS) * len(FINGER_CURRENTS) * len(FINGER_LENGTHS):
+        raise SystemExit(f"finger sweep: {len(rows)} points in {folder}")
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description="gm/ID sizing tables of the kit's MOS devices, from ngspice DC sweeps")
     parser.add_argument("--out", default="build/tables")
@@ -61,6 +102,9 @@ def main():
                 raise SystemExit(f"no points for {name}")
             kit.write_table(out / f"{name}.csv", COLUMNS, rows)
             print(f"{name}: {len(rows)} points")
+    rows = finger_sweep(args.temp, out / "runs" / f"finger_T{args.temp:g}")
+    kit.write_table(out / f"finger_width_T{args.temp:g}.csv", FINGER_COLUMNS, rows)
+    print(f"finger_width_T{args.temp:g}: {len(rows)} points")
 
 
 if __name__ == "__main__":

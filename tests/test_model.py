@@ -55,13 +55,17 @@ def test_swing_follows_the_tpc_equation():
 
 
 def test_resistor_copies_take_the_geometry_from_the_netlist():
-    netlist = (".subckt tpc A B\nXRl A B VSS rppd w=1u l=101.38u b=10  ; Rl\nXRu A B VSS rppd w=1u l=99.72u b=24\n.ends tpc\n"
+    netlist = (".subckt tpc VREG IPTAT VCOMP VSS\nXRl1 IPTAT l1 VSS rppd w=1u l=40u b=0  ; Rl\nXRl2 l1 VCOMP VSS tpc_unit4\n"
+               "XRu VREG IPTAT VSS rppd w=1u l=99.72u b=24\nXRg1 IPTAT g1 VSS tpc_unit4\nXRg2 g1 VSS VSS tpc_unit4\n.ends tpc\n"
                ".subckt other A\nXRl A 0 0 rppd w=9u l=9u b=0\n.ends other\n")
-    lines, prints = model.resistor_copies(netlist, "tpc", ["XRl", "XRu"])
-    assert "rppd w=1u l=101.38u b=10" in lines and "w=9u" not in lines
+    lines, prints = model.resistor_copies(netlist, "tpc", ["XRl", "XRu", "XRg"])
+    assert "Xr_tpc_xrl_XRl1 r_tpc_xrl_iptat r_tpc_xrl_l1 0 rppd w=1u l=40u b=0" in lines
+    assert "Xr_tpc_xrl_XRl2 r_tpc_xrl_l1 r_tpc_xrl_vcomp 0 tpc_unit4" in lines
+    assert "rppd w=1u l=99.72u b=24" in lines and "w=9u" not in lines
+    assert "Vr_tpc_xrg r_tpc_xrg_iptat 0 1" in lines and "Vr_tpc_xrg_end" not in lines
     assert "r_tpc_xru" in prints
     with pytest.raises(model.ModelError):
-        model.resistor_copies(netlist, "tpc", ["XRg"])
+        model.resistor_copies(netlist, "tpc", ["XRa"])
 
 
 def test_parameter_file_round_trip(tmp_path):

@@ -10,8 +10,10 @@ Every block is hand-written SPICE on the kit's devices, and the wake-up logic is
 co-simulated in ngspice. The compensation adds a process-independent temperature term to the paper's
 threshold sensor: a weak-inversion Delta-VGS current (ptat) is injected into the TPC divider tap and sets
 the gate of the sensor's current source, so that the sensor's process gain grows with temperature as the
-ring needs. The ring core (osc_core) is drawn, and the macro's rows simulate its extraction (capacitance only);
-every other block is still simulated from its schematic with estimated wire loads.
+ring needs. Every sg13_lv device is drawn in fingers of 10 um or less, the widths that the kit's model covers,
+and every ratio resistor is a string of straight rppd unit strips of one width. The ring core (osc_core) is
+drawn, and the macro's rows simulate its extraction (capacitance only); every other block is still simulated
+from its schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -22,10 +24,10 @@ every other block is still simulated from its schematic with estimated wire load
        │ bias: cascoded rppd beta multiplier ──> 2 uA sinks, BGOOD          │
  VBG ──┤ regulator: sg13_hv pass, Miller cap from VREG ──> VREG 1.2 V ─────┤
        │                                                                   │
-       │ ptat: sg13_lv PMOS pair in weak inversion, Delta-VGS / Rp          │
+       │ ptat: sg13_lv PMOS units, 3 against 30, Delta-VGS / tpc's Rp       │
        │       ──> IPTAT (into the tap), IGATE (4 copies), PTAT_GOOD        │
-       │ tpc: source gate at a VREG + Rth IGATE ─ weak-inversion sensor ─   │
-       │      OPA2 ─ Ru, Rl, Rg divider with IPTAT at the tap ─ NMOS        │
+       │ tpc: source gate at a VREG + Rth IGATE ─ sensor in 10 um fingers   │
+       │      OPA2 ─ Ru, Rl, Rg divider, IPTAT at the tap, Rp ─ NMOS        │
        │      ──> VCOMP                                                    │
        │ replica_amp: OPA1 sets VCS so that VREP = VCOMP, VCTRL copy        │
        │ osc_core: 3 delay cells, start switch, 2 dummies, buffer,          │
@@ -244,7 +246,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` (the file there is from the extracted core, largest error 4.66%) |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
-| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and fast_highrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there only ptat_us misses its bar (17.1 to 17.5 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending` |
+| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there only ptat_us misses its bar (17.1 to 17.5 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending` |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |

@@ -34,7 +34,7 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - The plan's threshold sensor with a linear temperature term could not hold the corners. Measured on the ring (bench core, vcomp forced, searched for 8.000 MHz), the needed vcomp bends by about 5e-6 V/K2 at every corner, and its temperature slope is +0.09 mV/K at ss, +0.21 at tt and +0.32 at ff, while the sensor's own slope is the same at every corner. Fits of G, c and D over 32 sensor sizings left 6.7 to 8.8%. The sensor source now takes a PTAT voltage on its gate and the sensor runs in weak inversion, so the sensor's process gain grows with temperature (review row C0). The same fit then leaves about 3%.
 - Tails of 12/24 um (gm/ID about 5.5) raised the ring's slope S from 3.9 to 5.5 per volt and lowered the frequency, because they left saturation while both inputs of a stage sat near mid-swing. The tails are now 32/8 um at gm/ID about 7.6, which keeps S at 3.9 with 256 um2 each.
 - The ring and replica alone (bench replica, 20 mismatch samples) had 1.28% sigma, 1.14% of it from the 16/1 um tails. With 32/8 um tails, OPA1 at 300 um2 inputs and 2.6/4 um loads it is 0.73% over 10 samples (tails 0.58%, loads 0.24%, OPA1 0.21%, each block alone with the others' mismatch held off).
-- The 200/1 um sensor drawn with ng=10 sat at 0.26 V of Vsg instead of 0.50 V at the same current, in the kit's model as simulated here. The sensor is drawn as one finger, which matches the sizing runs.
+- The 200/1 um sensor drawn with ng=10 sat at 0.26 V of Vsg instead of 0.50 V at the same current, in the kit's model as simulated here. The sensor was then kept as one finger. That was the wrong way round, because the single 200 um finger is the case that the model extrapolates (the entry on finger width below).
 - ptat_good chattered at slow, -40 C: the settled i_ptat sat at the flag's trip point, so the injector turned on and off and i_ptat spiked to 6.8 uA, which railed vcomp to 0 V on the core bench and kept por_n low in the startup bench. The flag's reference copy was halved (0.22 of the reference current), so it trips well below the cold slow-corner i_ptat.
 - After a wake from a discharged VREG the whole macro's clock swung between 5.9 and 15.6 MHz for about 10 us, and at READY it was still 10% off (clock bench at tt). VCOMP could rise only through Rl, about 0.45 V/us, while XMout pulled it down at once, so the TPC loop rang in large signal although its small-signal margin was 64 degrees. A 200 kOhm pull-up from VREG to VCOMP now gives XMout 4 uA more, VCOMP settles within 3 mV about 6 us after VREG (core bench from a VREG ramp), and the period error after READY is 0.68% at tt.
 - i_ptat needed 15 to 19 us to come within 1% after VDD or PD (startup bench), against the 16 us row. The four gate copies added to the ptat NMOS mirror had doubled the gate on its diode node to about 17 pF, which at 1 uA and gm/ID 7 is a 2.4 us time constant. The copies now keep XMn1's W/L at a quarter of its gate, and i_ptat settles in 11.5 to 15.5 us at tt and slow.
@@ -46,6 +46,10 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - After those fixes freq_sigma was 1.60% (spread bench, 30 samples), with i_ptat settling in 16.6 to 22.3 us (startup bench). ptat's pair now carries twice the output current (two 4/60 um units in the diode and in XMn1, Rp of 2 um wide rppd, lengthened to 63.6 um so that i_ptat stays within 0.2% at 27 C and -40 C and 1.1% low at 125 C), so the diode has twice the area and nd settles about twice as fast: freq_sigma 1.48%, i_ptat within 1% in 14.3 to 17.5 us, and the period error after READY at fast_highrc, 125 C, 3.0 V fell from 1.88% to 0.83% (clock bench). OPA2's pair at 900 um2 with 3 pF of Miller capacitance (53 degrees) gave 1.49%, so it was not kept: it slowed the TPC loop, and that period error rose to 1.23%.
 - Row ptat_startup (T5, 16 us) stays missed after four recorded attempts, each in an entry above: 15 to 19 us with four full gate copies, 11.5 to 15.5 us with quarter-gate copies (which broke the copy ratio), 9.3 to 13.0 us with every device on nd at 2/30 um (ptat's mismatch share 1.30%), and 14.3 to 17.5 us now. After the injector stops at ptat_good, i_ptat sits near 82% and creeps up with the loop's slow mode (3.6 us at tt with the one-unit diode), and the gate on nd that sets this mode is what the matching of IPTAT and IGATE needs. The locked rows that T5 guards, ready_time and ready_accuracy, are judged on the whole macro at every corner.
 - After the resizing for mismatch, READY took 27.1 us at slow, -40 C, 3.6 V (clock bench in the sign-off run on a clean clone of 8457abe; 23.0 us before), and 26.8 us in the pulses bench at slow. VREG was up 10 us after PD fell and por_n rose at 13.6 us, but the ring's first clk_osc edge came 4.6 us after por_n: OPA2's output gate stayed near 0 V until about 19 us, so VCOMP sat at VREG through the pull-up and the replica loop held VCS near 0 V. The first reading blamed i_ptat's slow creep into the sensor source. A run of the clock bench at that point with the TPC's inner nodes saved showed the real cause: IGATE had settled by 16 us, but the sensor node vtp stood at 1.42 V, above VREG, and fell at only 70 mV/us. In power-down vtp floated at about 0.7 V on leakage, and while VREG rose the sensor was off (vtp above its source), so its 200 um2 gate carried vtp up with VREG. Only the sensor's source current, tens of nA when cold at ss, pulls vtp back down, and OPA2 holds VCOMP at VREG until vtp has fallen below the divider tap. A sg13_hv NMOS now holds vtp at VSS while PD_HV is high, so the diode-connected sensor charges vtp from below, with its full current, as VREG rises. READY at slow, -40 C, 3.6 V: 21.65 us, with a period error after READY of 0.13% (clock bench, `signoff sim signoff/lubtick.toml clock --corner slow --at temp=-40 --at vdd=3.6`).
+- The sensor sat where the kit's model is extrapolated. The kit's sg13_lv model changes with the width of one finger: at 10 nA/um, L = 1 um, tt, 27 C a PMOS diode gives 0.275 V of Vsg in 10 um fingers and 0.539 V as one 200 um finger (`make tables`, `build/tables/finger_width_T27.csv`), and the 200 um finger lies outside the widths the model covers. In fingers the sensor sits near 0.26 V, so with the old divider dV fell to about 0.35 V, below the loads' threshold, and the ring stopped. The sensor is now 80/4 um in eight 10 um fingers at about 0.7 uA, every sg13_lv device has fingers of 10 um or less (a test in `tests/test_cells.py` fails otherwise), and the operating point and divider were chosen again (next entry).
+- With the sensor in fingers, removing the D leg (k set by Ru alone) left 3.8 to 7% over the five MOS corners and -40 to 125 C in the best fits of k and c, taken from DC operating points of tpc against the needed vcomp of the core bench. Lowering the ring's swing instead raises S towards the 6.9 per volt of row replica_slope, and the mismatch sigma with it. We kept a smaller Rg leg: Ru 20, Rl 22 and Rg 196 units of 10.35 kOhm, k = 2.21, (Rl/Rg) VREG = 0.135 V and Rl/Rp = 5.5. Because the sensor's source gate also takes a VREG fraction, the two VREG terms now nearly cancel, and the frequency moves by 0.02% per 1% of VBG at tt (bandgap bench, -1.04% before).
+- Ru, Rl, Rg, Ra and Rb were 1 um meanders and Rp a 2 um straight strip in ptat, while bent and straight rppd strips differ in the kit's model. Every ratio resistor is now a string of straight 1 um rppd strips built of one 40 um unit (10.35 kOhm), with 320 um strips of the same width for Rg and Rb, and Rp (4 units) sits in tpc beside Rl, which it will be interleaved with. ptat has a port RP for it.
+- Between the rppd corners at ss, i_ptat moved 2.27% beyond 1/Rp at -40 C and 1.90% at 125 C (DC operating points of ptat with Rp from an ideal VREG, the sheet resistance at 234 and 286 Ohm), because the 2-unit side of the 2 against 16 units of 40/4 um ran near moderate inversion, where Delta-VGS grows with the current. We tried three pairs, each unit 40 um wide in 10 um fingers (same operating points, ss, -40 and 125 C): 2 against 16 units at L = 1 um gave +0.17 and -0.10% but doubled the pair's mismatch to 0.26 mV; 4 against 40 units at 1 um gave -0.15 and -0.66%, because at 125 C the junction leakage of the large side takes over; 3 against 30 units at 1.5 um gave +0.24 and -0.15%, with 0.17 mV of pair mismatch and i_ptat within 0.7% of the old value from -40 to 125 C. The last is kept. The pair alone still moves about 0.5% beyond 1/Rp at -40 C, and the output mirror takes back 0.2 to 0.3%. The new row iptat_rp_ratio reads 0.249% at -40 C and 0.157% at 125 C (ptat bench at slow), and i_ptat now settles in 16.7 us at slow_lowrc with the 100 us ramp (startup bench, 17.5 us before), because the pair's gate area fell from 2880 to 1980 um2.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
@@ -90,6 +94,7 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - After the two mends above, the sign-off's critical path was still the pulses bench: its run at slow takes 12 minutes alone and starts only once the locked rows' 21 clock runs and 30 spread samples have been handed out. The spread bench now stops at the 24th clk_osc rise and measures cycles 8 to 24: over the 30 locked samples each frequency moved by +0.051% (standard deviation 0.018%) against cycles 16 to 32, and sigma/mean from 1.3398% to 1.3434%, at 0.9 instead of 1.4 minutes a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`, both windows on the same netlist). Starting the pulses bench from the operating point, as the spread bench does, failed: ngspice found no DC operating point of the whole macro at slow (gmin and source stepping both failed, also with 1000 iterations and 100 steps each), so the pulses bench still wakes from power-down. A 2 ns step limit instead of 1 ns saved no measurable time on the pulses bench at slow (12.3 against 12.0 minutes) and moved the clock bench's frequency by 0.07% at slow, -40 C, 3.6 V, so the limit stays at 1 ns. With the three changes, `.ci/run` on a clean clone of commit 05f41d3 took 28.5 minutes, the pulses bench's run at slow ending the specification check.
 - With the model's planted fault, the faults check reruns the model bench at tt after the specification check, about 1.5 minutes more at the end of a CI run that already took 28.2 minutes (CI run of commit 4fdac55). The pulses bench's four wakes in one run were still the critical path, so its three pulse cases now run side by side (parameter case, each run a power-up wake and one case): the longest run, slow with the 1 us power-down, takes 6.9 minutes against about 12, with the same figures (0 violations, READY 20.807 us at slow; `signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`).
 - The first pulse-width sweep after that change started 36 runs instead of 12 (`make pulse-sweep`): signoff sim takes a bench's parameters from the rows' `at` values unless `--at` names them, so each width ran at case 1, 2 and 3 with sweep=1, and at cases 1 and 3 that left no stage with a pulse. The sweep was stopped, the sweep parameter was dropped, and the sweep now runs case=2, which is stages 2 and 4 alone; it then gave 12 runs, all passing.
+- The ptat bench's rppd check first took operating points after its transient. Its PWL supply reads 0 V at DC, and with a DC value of 3.0 V the operating point failed, fell back to a transient op and left ptat_good low. The check now runs two 40 us transients of its own (rp_check = 1), one at each sheet resistance.
 
 ## Wake logic flow
 
