@@ -50,24 +50,115 @@ Cwire_reg_out reg_out 0 1p
 * Each loop takes two runs: the series source alone gives Tv = -v(return)/v(forward), and the
 * shunt source alone gives Ti = -i(driver)/i(forward load). The driver's current is the one in the
 * series source, and the forward load takes it plus the 1 A injected. T = (Tv Ti - 1)/(Tv + Ti + 2).
-* The runs are the plots ac1 to ac8, in the order below.
+* tv_plot names the plot of the series run.
+
+* OPERATING POINT SEEDS
+* Newton from zero fails on this bench (the bias and ptat start-up loops, the regulator's enable
+* comparator and the ring), and gmin and source stepping fail too. ngspice then took the end of a
+* transient as the point, with the ring caught mid-swing, so every loop was linearised off balance.
+* The control section finds the point in two passes: a first at reltol 1e-3, whose node voltages
+* (each ring pair at its mean) become these nodesets, and a second at the header's reltol, which
+* then converges directly. The k-th node of the control section's lists takes ns<k>, so the two
+* lists keep the same order.
+.param ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0
++ ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0 ns27=0 ns28=0 ns29=0 ns30=0 ns31=0 ns32=0
++ ns33=0 ns34=0 ns35=0 ns36=0 ns37=0 ns38=0 ns39=0 ns40=0 ns41=0 ns42=0 ns43=0 ns44=0 ns45=0 ns46=0 ns47=0 ns48=0
++ ns49=0 ns50=0 ns51=0 ns52=0 ns53=0 ns54=0 ns55=0 ns56=0 ns57=0 ns58=0 ns59=0 ns60=0 ns61=0 ns62=0 ns63=0 ns64=0
++ ns65=0 ns66=0 ns67=0 ns68=0 ns69=0 ns70=0 ns71=0 ns72=0 ns73=0 ns74=0 ns75=0 ns76=0 ns77=0 ns78=0 ns79=0 ns80=0
++ ns81=0 ns82=0 ns83=0 ns84=0 ns85=0 ns86=0 ns87=0 ns88=0 ns89=0 ns90=0 ns91=0 ns92=0 ns93=0 ns94=0 ns95=0 ns96=0
++ ns97=0 ns98=0 ns99=0 ns100=0 ns101=0 ns102=0 ns103=0
+.param nsr1=0 nsr2=0 nsr3=0 nsr4=0 nsr5=0 nsr6=0
+* bias
+.nodeset v(xbias.pg)={ns1} v(xbias.ng)={ns2} v(xbias.nc)={ns3} v(xbias.ns)={ns4} v(xbias.pc)={ns5} v(xbias.p1)={ns6}
+.nodeset v(xbias.p2)={ns7} v(xbias.n1)={ns8} v(xbias.n2)={ns9} v(xbias.o1)={ns10} v(xbias.o2)={ns11} v(xbias.o3)={ns12}
+.nodeset v(xbias.o4)={ns13} v(xbias.o5)={ns14} v(xbias.start)={ns15} v(xbias.sense)={ns16} v(xbias.pdb)={ns17} v(xbias.mgw_0)={ns18}
+.nodeset v(xbias.msw_0)={ns19} v(bgood)={ns20} v(ib_reg)={ns21} v(ib_tpc)={ns22} v(ib_rep)={ns23} v(ib_d2s)={ns24}
+.nodeset v(ib_pd)={ns25}
+* ptat
+.nodeset v(xptat.pc1)={ns26} v(xptat.pd1)={ns27} v(xptat.po)={ns28} v(xptat.pg)={ns29} v(xptat.ninj)={ns30} v(xptat.nc)={ns31}
+.nodeset v(xptat.nd)={ns32} v(xptat.rx)={ns33} v(xptat.rr1)={ns34} v(xptat.rr2)={ns35} v(xptat.rr3)={ns36} v(xptat.rr4)={ns37}
+.nodeset v(xptat.rr5)={ns38} v(xptat.rr6)={ns39} v(xptat.rr7)={ns40} v(xptat.startb)={ns41} v(xptat.weak)={ns42} v(xptat.pdb)={ns43}
+.nodeset v(ptat_good)={ns44} v(rp)={ns45}
+* tpc
+.nodeset v(iptat)={ns46} v(tpc_return)={ns47} v(igate)={ns48} v(vcomp)={ns49} v(xtpc.ntail)={ns50} v(xtpc.inp)={ns51}
+.nodeset v(xtpc.nd)={ns52} v(xtpc.ngate)={ns53} v(xtpc.ncz)={ns54} v(xtpc.u1)={ns55} v(xtpc.u2)={ns56} v(xtpc.u3)={ns57}
+.nodeset v(xtpc.u4)={ns58} v(xtpc.l1)={ns59} v(xtpc.l2)={ns60} v(xtpc.l3)={ns61} v(xtpc.l4)={ns62} v(xtpc.l5)={ns63}
+.nodeset v(xtpc.l6)={ns64} v(xtpc.g1)={ns65} v(xtpc.g2)={ns66} v(xtpc.g3)={ns67} v(xtpc.g4)={ns68} v(xtpc.g5)={ns69}
+.nodeset v(xtpc.g6)={ns70} v(xtpc.a1)={ns71} v(xtpc.a2)={ns72} v(xtpc.ns)={ns73} v(xtpc.vtp)={ns74}
+* replica
+.nodeset v(vrep_amp)={ns75} v(vcs)={ns76} v(vctrl)={ns77} v(xrep.ntail)={ns78} v(xrep.nd)={ns79} v(xrep.tg)={ns80}
+.nodeset v(xosc.t1)={ns81} v(xosc.t2)={ns82} v(xosc.t3)={ns83} v(xosc.tb)={ns84} v(xosc.td1)={ns85} v(xosc.td2)={ns86}
+* regulator
+.nodeset v(reg_out)={ns87} v(xreg.tail)={ns88} v(xreg.nb)={ns89} v(xreg.nbs)={ns90} v(xreg.ss)={ns91} v(xreg.n1)={ns92}
+.nodeset v(xreg.nm)={ns93} v(xreg.n6)={ns94} v(xreg.gate)={ns95} v(xreg.rs)={ns96} v(xreg.rd)={ns97} v(xreg.low)={ns98}
+.nodeset v(xreg.bgoodb)={ns99} v(xreg.nor1)={ns100} v(xreg.nor2)={ns101} v(xreg.en)={ns102} v(xreg.enb)={ns103}
+* ring pairs, each at the mean of its two sides
+.nodeset v(xosc.o1p)={nsr1} v(xosc.o1n)={nsr1} v(xosc.o2p)={nsr2} v(xosc.o2n)={nsr2} v(xosc.o3p)={nsr3} v(xosc.o3n)={nsr3}
+.nodeset v(xosc.d1p)={nsr4} v(xosc.d1n)={nsr4} v(xosc.d2p)={nsr5} v(xosc.d2n)={nsr5} v(outp)={nsr6} v(outn)={nsr6}
+
 .control
+* OPERATING POINT, FIRST PASS
+alter @n.xtpc.xrin.nr1[l] = 1
+option reltol=1e-3
+op
+set seeds = ( xbias.pg xbias.ng xbias.nc xbias.ns xbias.pc xbias.p1 xbias.p2 xbias.n1 xbias.n2 xbias.o1 xbias.o2 xbias.o3
++ xbias.o4 xbias.o5 xbias.start xbias.sense xbias.pdb xbias.mgw_0 xbias.msw_0 bgood ib_reg ib_tpc ib_rep ib_d2s
++ ib_pd
++ xptat.pc1 xptat.pd1 xptat.po xptat.pg xptat.ninj xptat.nc xptat.nd xptat.rx xptat.rr1 xptat.rr2 xptat.rr3 xptat.rr4
++ xptat.rr5 xptat.rr6 xptat.rr7 xptat.startb xptat.weak xptat.pdb ptat_good rp
++ iptat tpc_return igate vcomp xtpc.ntail xtpc.inp xtpc.nd xtpc.ngate xtpc.ncz xtpc.u1 xtpc.u2 xtpc.u3
++ xtpc.u4 xtpc.l1 xtpc.l2 xtpc.l3 xtpc.l4 xtpc.l5 xtpc.l6 xtpc.g1 xtpc.g2 xtpc.g3 xtpc.g4 xtpc.g5
++ xtpc.g6 xtpc.a1 xtpc.a2 xtpc.ns xtpc.vtp
++ vrep_amp vcs vctrl xrep.ntail xrep.nd xrep.tg xosc.t1 xosc.t2 xosc.t3 xosc.tb xosc.td1 xosc.td2
++ reg_out xreg.tail xreg.nb xreg.nbs xreg.ss xreg.n1 xreg.nm xreg.n6 xreg.gate xreg.rs xreg.rd xreg.low
++ xreg.bgoodb xreg.nor1 xreg.nor2 xreg.en xreg.enb )
+let k = 0
+foreach n $seeds
+  let k = k + 1
+  let x = v($n)
+  alterparam ns$&k = $&x
+end
+let x = (v(xosc.o1p) + v(xosc.o1n)) / 2
+alterparam nsr1 = $&x
+let x = (v(xosc.o2p) + v(xosc.o2n)) / 2
+alterparam nsr2 = $&x
+let x = (v(xosc.o3p) + v(xosc.o3n)) / 2
+alterparam nsr3 = $&x
+let x = (v(xosc.d1p) + v(xosc.d1n)) / 2
+alterparam nsr4 = $&x
+let x = (v(xosc.d2p) + v(xosc.d2n)) / 2
+alterparam nsr5 = $&x
+let x = (v(outp) + v(outn)) / 2
+alterparam nsr6 = $&x
+
+* OPERATING POINT, SIGN-OFF PASS
+* reset reloads the circuit with the seeds and the header's options. The ring must come out
+* balanced, or no figure is printed.
+reset
+alter @n.xtpc.xrin.nr1[l] = 1
+op
+let ring_offset = abs(v(xosc.o1p) - v(xosc.o1n)) + abs(v(xosc.o2p) - v(xosc.o2n)) + abs(v(xosc.o3p) - v(xosc.o3n))
+echo "ring_offset_v = $&ring_offset"
+if ring_offset ge 1m
+  echo "loops: the ring is off balance at the operating point; no figure"
+  quit 1
+end
 save v(tpc_return) v(xtpc.inp) vinject_tpc#branch
 save v(vrep_osc) v(vrep_amp) vinject_replica#branch
 save v(reg_out) v(reg_fb) vinject_reg#branch
-alter @n.xtpc.xrin.nr1[l] = 1
 
 * TPC
 alter @vinject_tpc[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(tpc_return) / v(xtpc.inp)
+set tv_plot = $curplot
 alter @vinject_tpc[acmag] = 0
 alter @iinject_tpc[acmag] = 1
 ac dec 40 10 1g
 alter @iinject_tpc[acmag] = 0
 let driver = -i(vinject_tpc)
 let ti = -driver / (driver + 1)
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
 meas ac tpc_ugf_hz when loopdb=0 fall=1
@@ -79,13 +170,14 @@ echo "tpc_pm_deg = $&tpc_pm"
 alter @vinject_replica[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(vrep_osc) / v(vrep_amp)
+set tv_plot = $curplot
 alter @vinject_replica[acmag] = 0
 alter @iinject_replica[acmag] = 1
 ac dec 40 10 1g
 alter @iinject_replica[acmag] = 0
 let driver = -i(vinject_replica)
 let ti = -driver / (driver + 1)
-let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let loop = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
 meas ac replica_ugf_hz when loopdb=0 fall=1
@@ -97,13 +189,14 @@ echo "replica_pm_deg = $&replica_pm"
 alter @vinject_reg[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(reg_out) / v(reg_fb)
+set tv_plot = $curplot
 alter @vinject_reg[acmag] = 0
 alter @iinject_reg[acmag] = 1
 ac dec 40 10 1g
 alter @iinject_reg[acmag] = 0
 let driver = -i(vinject_reg)
 let ti = -driver / (driver + 1)
-let loop = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
+let loop = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
 meas ac regulator_ugf_hz when loopdb=0 fall=1
@@ -116,12 +209,13 @@ alter @iload_reg[dc] = 20u
 alter @vinject_reg[acmag] = 1
 ac dec 40 10 1g
 let tv = -v(reg_out) / v(reg_fb)
+set tv_plot = $curplot
 alter @vinject_reg[acmag] = 0
 alter @iinject_reg[acmag] = 1
 ac dec 40 10 1g
 let driver = -i(vinject_reg)
 let ti = -driver / (driver + 1)
-let loop = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
+let loop = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
 meas ac regulator_light_ugf_hz when loopdb=0 fall=1

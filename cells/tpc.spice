@@ -39,6 +39,10 @@ XRl4 l3 l4 VSS tpc_unit4
 XRl5 l4 l5 VSS tpc_unit4
 XRl6 l5 l6 VSS rppd w=1u l=40u b=0
 XRl7 l6 VCOMP VSS rppd w=1u l=40u b=0
+* Across Rl, Cf puts a zero at 1/(2 pi Rl Cf), about 0.7 MHz, against the tap's pole (the divider's
+* 100 kOhm on OPA2's input gate) and OPA2's output pole, which took the margin at the loaded break to
+* 50.5 degrees at slow_lowrc, -40 C. A larger Miller capacitor would slow the wake instead.
+XCf IPTAT VCOMP cap_cmim w=26u l=26u  ; 1 pF: 61.6 degrees at that corner, 0.5 pF gave 56.2
 XRg1 IPTAT g1 VSS tpc_long4  ; Rg, 196 units, 2.03 MOhm: D = 0.135 V
 XRg2 g1 g2 VSS tpc_long4
 XRg3 g2 g3 VSS tpc_long4
