@@ -6,7 +6,11 @@ specification and the plan. Each finding below is a failing case that they worke
 second review of the plan added S1 to S3, and R12 was found while the wake logic was built. The
 compensation revision (a weak-inversion temperature term and a ring start switch) was reviewed again,
 which added T1 to T5, and F1 came from reading the first cut's waveforms. The change of the sensor
-source to a PTAT gate drive, made after the ring was measured, had its own review (C rows). We keep
+source to a PTAT gate drive, made after the ring was measured, had its own review (C rows). The complete
+build was reviewed again, with its netlists, benches, drawn core and first run (D rows), and so was the
+plan of its revision (E rows). The rows below are the ones that the compensation's refit answers; D5 to
+D9, E3 and E5 (supply steps, the power-down window, the main job, the drawn compensation core and the CI
+budget) belong to later work and are not built yet. We keep
 each finding with its fix and the test or run that covers it.
 
 Most findings share one cause. The frequency moves by S = 2/ov - 1/dV per volt of error in vcomp, so
@@ -28,9 +32,10 @@ every millivolt at vcomp is booked through S.
      - The sensor current is MOS-only, its Vsg a resistor-ratio fraction of VREG. The beta
        multiplier biases only amplifiers and comparators.
      - Built in ``tpc`` and ``ptat``: every term of dV is a ratio of rppd of one width. The locked
-       error goal at slow_lowrc and fast_highrc, where rppd moves against the MOS corner, and the
-       compensation table at those corners (``make compensation``). A clock run at tt with rppd
-       alone at wcs and bcs was not run, because the locked corners carry no such corner.
+       error goal at slow_lowrc and sf_lowrc, where rppd moves against the MOS corner, and the
+       compensation table, which runs every MOS corner with typical, low and high R and C
+       (``make compensation``). A clock run at tt with rppd alone at wcs and bcs was not run,
+       because the locked corners carry no such corner.
    * - R2
      - 2 mV of OPA2 offset was booked as 0.4%, but through S it is 1.6 to 4%.
      - high
@@ -264,3 +269,69 @@ every millivolt at vcomp is booked through S.
      - low
      - No change. The ptat bench measures 0.03 to 0.04% from 3.0 to 3.6 V.
      - Row ``iptat_supply``.
+   * - D1
+     - tpc's sensor was one sg13_lv PMOS finger 200 um wide, where the kit's model is extrapolated:
+       at 10 nA/um its Vsg is 0.275 V in 10 um fingers and 0.539 V as one finger, and drawn as
+       ng=10 the ring stops at tt.
+     - high
+     - The sensor is 80/4 um in eight 10 um fingers, and every sg13_lv device has fingers of
+       10 um or less. The sizing tables are taken at the 10 um finger, with a sweep of Vgs
+       against finger width at a fixed current per micron (``make tables``). The operating
+       point and the divider were chosen again (E1) and the compensation refitted.
+     - ``tests/test_cells.py`` (every sg13_lv finger at most 10 um), the compensation table over
+       every MOS corner (``make compensation``) and the locked error goal. The drawn tpc's LVS,
+       which fixes the finger count, comes with the drawing of the compensation core and was not
+       run here.
+   * - D2
+     - The loops bench opened tpc's 10 kOhm input resistor, so the divider tap drove neither it
+       nor OPA2's input gate; loaded, the margin was 36 to 42 degrees at the worst corners.
+     - high
+     - The bench breaks each loop where both sides keep their load: the TPC loop between a copy
+       of the input resistor and OPA2's input, with a double injection, every amplifier fed by
+       the bias cell. Its operating point is found in two passes, with a guard on the ring's
+       balance (``doc/failures.md``). A 1 pF cap_cmim across Rl adds a zero near 0.7 MHz, so the
+       Miller capacitor and the wake stay as they were.
+     - The locked ``tpc_margin``, ``replica_margin`` and ``regulator_margin`` rows on that bench
+       at the five locked corners, the locked ``ready_accuracy`` and ``ready_time`` rows (bench
+       ``clock``), and the planted fault on OPA2's Miller capacitor. The supply bench (D7) is
+       not built yet.
+   * - D3
+     - The locked corners held only tt, ss and ff MOS; the clock bench at sf with low R and C,
+       -40 C, 3.0 V ran at +6.38% against typical where the locked corners gave 4.09%.
+     - medium
+     - sf_lowrc replaces fast_highrc in the locked corners. ``make compensation`` runs the core
+       bench at every MOS corner with typical, low and high R and C from -40 to 125 C (150 runs)
+       and the fit is judged over that map. Its worst interior point of a locked corner is a
+       project goal on the clock bench.
+     - The locked error goal at sf_lowrc, the compensation table, and the project's
+       ``freq_interior`` row with the ``freq_interior_error_pct`` goal.
+   * - D4
+     - The frequency moved by -1.04% per 1% of VBG, mostly through the D term.
+     - medium
+     - With the new divider the VREG terms of dV nearly cancel (E1): 0.020% per 1% of VBG at tt.
+     - Row ``vbg_sensitivity`` (bench ``bandgap``, VREG at 1.188 and 1.212 V in the closed loop
+       of the core bench, at most 0.5), and its line in the datasheet.
+   * - E1
+     - In 10 um fingers the sensor sits near 0.26 V, so dV would fall to 0.35 V and D would have
+       to be negative.
+     - high
+     - The operating point was chosen again: Ru 20, Rl 22 and Rg 196 units of 10.35 kOhm
+       (k = 2.21, a smaller D leg of 0.135 V, Rl/Rp = 5.5) with the sensor at about 0.7 uA. A
+       divider without the D leg left 3.8 to 7% over the map's MOS corners.
+     - The compensation table over every MOS corner and the locked error goal.
+   * - E2
+     - Between rppd wcs and bcs at ss, i_ptat moved by 1.249 against the sheet ratio 1.221,
+       about 10 mV at vcomp between slow and slow_lowrc.
+     - high
+     - ptat's pair is 3 against 30 units of 40/1.5 um in 10 um fingers, both sides deep in weak
+       inversion. slow_lowrc stays locked.
+     - Row ``iptat_rp_ratio`` (bench ``ptat`` at slow, -40 and 125 C, at most 0.3%), and the
+       locked error goal at slow_lowrc.
+   * - E4
+     - Rp sat in ptat while it was to be interleaved with tpc's Rl, and the ratio resistors were
+       bent strips while Rp was straight, which moves Rl/Rp by about 1.1% in the kit's model.
+     - high
+     - Every ratio resistor is a string of straight 1 um rppd strips (40 um units of 10.35
+       kOhm, and 320 um strips for Rg and Rb), and Rp is 4 units in tpc, with a port RP in ptat.
+     - The netlists, the ptat row of E2 and the compensation table. The drawing of tpc and ptat
+       with their well islands and LVS is a later piece of work and was not run here.

@@ -28,7 +28,7 @@ from its schematic with estimated wire loads.
        │       ──> IPTAT (into the tap), IGATE (4 copies), PTAT_GOOD        │
        │ tpc: source gate at a VREG + Rth IGATE ─ sensor in 10 um fingers   │
        │      OPA2 ─ Ru, Rl, Rg divider, IPTAT at the tap, Rp ─ NMOS        │
-       │      ──> VCOMP                                                    │
+       │      ──> VCOMP, with Cf across Rl                                 │
        │ replica_amp: OPA1 sets VCS so that VREP = VCOMP, VCTRL copy        │
        │ osc_core: 3 delay cells, start switch, 2 dummies, buffer,          │
        │           replicas ──> OUTP/OUTN                                   │
@@ -268,7 +268,7 @@ takes about 10 minutes and is built only on request.
 | clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase | 4.85 CPU min alone (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 -j 1`) |
 | pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and the pulse-width sweep runs case 2 at each width) | 6.9 min for the longest run (slow, case 3), 413 s for all six runs side by side (`signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`) |
 | spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 24 periods are measured | about 0.9 min a sample (`signoff sim signoff/lubtick.toml spread --corner tt -j 5`) |
-| loops | Regulator, TPC and replica loop gains | about 20 s |
+| loops | Regulator, TPC and replica loop gains, each loop broken where both sides keep their load (double injection), from a two-pass operating point with the ring balanced | about 3 s a run (14 s of wall time for the four runs at tt, `signoff sim signoff/lubtick.toml loops --corner tt`) |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart | see `doc/datasheet.md` |
 | core | ptat, tpc, the replica loop and the ring from a 1.2 V rail: the closed-loop frequency and vcomp, then the vcomp that gives 8.000 MHz, searched in at most five steps, and the slope S there | about 1 min |
 | replica | The slope of frequency against VCOMP | about 30 s |
