@@ -121,8 +121,8 @@ def write_table(runs, corners, temps, command, out):
     for name, mapped in interior:
         points = {temp: value for (corner, temp), value in errors.items() if corner == mapped and -40 < temp < 125}
         if points:
-            temp = max(points, key=lambda key: abs(points[key]))
-            lines.append(f"| {name} | {mapped} | {temp:g} | {points[temp]:+.2f} |")
+            worst = max(points, key=lambda key: abs(points[key]))
+            lines.append(f"| {name} | {mapped} | {worst:g} | {points[worst]:+.2f} |")
         else:
             lines.append(f"| {name} | {mapped} | no interior run gave figures | |")
     lines += ["", f"{len(failures)} of {len(table)} runs failed" + (f": {', '.join(failures)}." if failures else "."),

@@ -83,6 +83,8 @@ def readme_table(run, values):
         "|---|---|---|---|---|",
         f"| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | {values['freq_typ']['tt']:.3f} MHz | - | {met('freq_typ')} |",
         f"| Untrimmed error over corners | within 7% | - | {error:.2f}% | {'met' if error <= 7 else 'not met'} |",
+        f"| Error at the worst interior point of the compensation table, sf_lowrc, -20 C (project goal) | within 7% | - | "
+        f"{figures['freq_interior_error_pct']:.2f}% | {'met' if figures['freq_interior_error_pct'] <= 7 else 'not met'} |",
         f"| Frequency sigma/mean under mismatch (30 samples at tt) | at most 1.5% | "
         f"{100 * figures['spec.freq_sigma']:.2f}% | - | {met('freq_sigma')} |",
     ]

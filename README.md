@@ -244,7 +244,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 |---|---|
 | `make macro` | Sets everything up and runs the main job: the whole macro at typical, printing every clock figure |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
-| `make compensation` | Runs the core bench at every corner from -40 to 125 C, outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md` (the file there is from the extracted core, largest error 4.66%) |
+| `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there only ptat_us misses its bar (17.1 to 17.5 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending` |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
