@@ -85,8 +85,8 @@ trimmed cmim plates and the extracted core. The untrimmed error of 4.09% misses 
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
 Frequency against temperature at tt, ss and ff from the real-number model's sweep in 1 K steps, each corner at
-its own fit (`make model-sweep` at commit 8749f9b; the check points against the transistors are in
-`doc/model_sweep.md`, within 0.27%):
+its own fit (`make model-sweep` at commit 0d1af83; the check points against the transistors are in
+`doc/model_sweep.md`, within 0.53%, the largest at slow, 60 C, where no block was fitted):
 
 ![Frequency against temperature from the model](doc/model_sweep.png)
 
@@ -160,7 +160,7 @@ clock bench's figure. The project's row `model_freq_typ` holds the model's own f
 specification's typical window (7.68 to 8.32 MHz), so that a circuit change that moves the frequency shows
 in the model through its fits. Its planted fault draws ptat's output mirror 12 um wide for 10 um: on that
 copy the model ran at 9.735 MHz against 9.744 MHz from the transistors at tt, still agreeing within 0.09%
-(`signoff sim signoff/lubtick.toml model --corner tt` on the patched copy). The model's temperature sweep (`doc/model_sweep.md`) stays within 0.27% of the
+(`signoff sim signoff/lubtick.toml model --corner tt` on the patched copy). The model's temperature sweep (`doc/model_sweep.md`) stays within 0.53% of the
 transistors at -40, 27, 60 and 125 C at tt, slow and fast, and its power cycling is in
 `doc/model_power_cycling.md`.
 
@@ -246,7 +246,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
-| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there only ptat_us misses its bar (17.1 to 17.5 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending` |
+| `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there ptat_us misses its bar (16.19 to 16.72 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending`, and i_ptat's ratio to 1/Rp between the rppd corners reads 0.58% at fast, 125 C, against the 0.3% that the project's row holds at slow |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
 | `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
