@@ -56,10 +56,10 @@ Cwire_reg_out reg_out 0 1p
 * Newton from zero fails on this bench (the bias and ptat start-up loops, the regulator's enable
 * comparator and the ring), and gmin and source stepping fail too. ngspice then took the end of a
 * transient as the point, with the ring caught mid-swing, so every loop was linearised off balance.
-* The control section finds the point in two passes: a first at reltol 1e-3, whose node voltages
-* (each ring pair at its mean) become these nodesets, and a second at the header's reltol, which
-* then converges directly. The k-th node of the control section's lists takes ns<k>, so the two
-* lists keep the same order.
+* The control section finds the point in two passes: a first at reltol 1e-3, which ends in that
+* transient fallback and whose node voltages (each ring pair at its mean) become these nodesets, and
+* a second at the header's reltol with the fallback off, which then converges directly. The k-th
+* node of the control section's list takes ns<k>, so the list keeps the order of these lines.
 .param ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0
 + ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0 ns27=0 ns28=0 ns29=0 ns30=0 ns31=0 ns32=0
 + ns33=0 ns34=0 ns35=0 ns36=0 ns37=0 ns38=0 ns39=0 ns40=0 ns41=0 ns42=0 ns43=0 ns44=0 ns45=0 ns46=0 ns47=0 ns48=0
@@ -132,9 +132,12 @@ let x = (v(outp) + v(outn)) / 2
 alterparam nsr6 = $&x
 
 * OPERATING POINT, SIGN-OFF PASS
-* reset reloads the circuit with the seeds and the header's options. The ring must come out
-* balanced, or no figure is printed.
+* reset reloads the circuit with the seeds and the header's options. ngspice's transient fallback
+* is then turned off (an optran step of 0), so this point and each AC run's own point converge from
+* the seeds by Newton, gmin or source stepping, or the run stops with an error. The ring must also
+* come out balanced, or no figure is printed.
 reset
+optran 1 1 1 0 1u 0
 alter @n.xtpc.xrin.nr1[l] = 1
 op
 let ring_offset = abs(v(xosc.o1p) - v(xosc.o1n)) + abs(v(xosc.o2p) - v(xosc.o2n)) + abs(v(xosc.o3p) - v(xosc.o3n))
