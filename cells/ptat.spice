@@ -4,12 +4,39 @@
 * Each group sits in its own n-well tied to its source, so the body effect does not enter Delta-VGS.
 * Both groups run deep in weak inversion, so Delta-VGS hardly moves with the current and i_ptat follows
 * 1/Rp between the rppd corners. With 2 against 16 units of 40/4 um, i_ptat moved 1.249 for 1.221 of sheet resistance.
-* Each side is one device of 40/1.5 um units in 10 um fingers. Written as one instance a unit, the pair
-* made every transient of the whole macro about 19% slower (a spread sample took 73.7 CPU s against
-* 62.4), with the same mismatch: the kit's threshold sigma scales with a side's whole gate area, and
-* the drawn units share every terminal, so that LVS merges them.
-XMa pg pg VREG VREG sg13_lv_pmos w=120u l=1.5u ng=12 as=40.8p ad=40.8p ps=242.04u pd=242.04u  ; 3 units of 60 um2, 0.17 mV of pair mismatch with 3 against 30
-XMb nd pg RP RP sg13_lv_pmos w=1200u l=1.5u ng=120 as=408p ad=408p ps=2420.4u pd=2420.4u  ; 30 units
+XMa1 pg pg VREG VREG sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit of 60 um2 in 10 um fingers, 0.17 mV of pair mismatch with 3 against 30
+XMa2 pg pg VREG VREG sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMa3 pg pg VREG VREG sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb1 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb2 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb3 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb4 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb5 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb6 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb7 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb8 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb9 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb10 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb11 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb12 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb13 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb14 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb15 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb16 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb17 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb18 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb19 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb20 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb21 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb22 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb23 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb24 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb25 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb26 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb27 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb28 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb29 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
+XMb30 nd pg RP RP sg13_lv_pmos w=40u l=1.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; unit
 
 * NMOS MIRROR
 XMn1 pg nd VSS VSS sg13_lv_nmos w=8u l=60u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u  ; two 4/60 um units, gm/ID near 7 at 1.9 uA
