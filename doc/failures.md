@@ -47,11 +47,11 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - Row ptat_startup (T5, 16 us) stays missed after four recorded attempts, each in an entry above: 15 to 19 us with four full gate copies, 11.5 to 15.5 us with quarter-gate copies (which broke the copy ratio), 9.3 to 13.0 us with every device on nd at 2/30 um (ptat's mismatch share 1.30%), and 14.3 to 17.5 us now. After the injector stops at ptat_good, i_ptat sits near 82% and creeps up with the loop's slow mode (3.6 us at tt with the one-unit diode), and the gate on nd that sets this mode is what the matching of IPTAT and IGATE needs. The locked rows that T5 guards, ready_time and ready_accuracy, are judged on the whole macro at every corner.
 - After the resizing for mismatch, READY took 27.1 us at slow, -40 C, 3.6 V (clock bench in the sign-off run on a clean clone of 8457abe; 23.0 us before), and 26.8 us in the pulses bench at slow. VREG was up 10 us after PD fell and por_n rose at 13.6 us, but the ring's first clk_osc edge came 4.6 us after por_n: OPA2's output gate stayed near 0 V until about 19 us, so VCOMP sat at VREG through the pull-up and the replica loop held VCS near 0 V. The first reading blamed i_ptat's slow creep into the sensor source. A run of the clock bench at that point with the TPC's inner nodes saved showed the real cause: IGATE had settled by 16 us, but the sensor node vtp stood at 1.42 V, above VREG, and fell at only 70 mV/us. In power-down vtp floated at about 0.7 V on leakage, and while VREG rose the sensor was off (vtp above its source), so its 200 um2 gate carried vtp up with VREG. Only the sensor's source current, tens of nA when cold at ss, pulls vtp back down, and OPA2 holds VCOMP at VREG until vtp has fallen below the divider tap. A sg13_hv NMOS now holds vtp at VSS while PD_HV is high, so the diode-connected sensor charges vtp from below, with its full current, as VREG rises. READY at slow, -40 C, 3.6 V: 21.65 us, with a period error after READY of 0.13% (clock bench, `signoff sim signoff/lubtick.toml clock --corner slow --at temp=-40 --at vdd=3.6`).
 - The sensor sat where the kit's model is extrapolated. The kit's sg13_lv model changes with the width of one finger: at 10 nA/um, L = 1 um, tt, 27 C a PMOS diode gives 0.275 V of Vsg in 10 um fingers and 0.539 V as one 200 um finger (`make tables`, `build/tables/finger_width_T27.csv`), and the 200 um finger lies outside the widths the model covers. In fingers the sensor sits near 0.26 V, so with the old divider dV fell to about 0.35 V, below the loads' threshold, and the ring stopped. The sensor is now 80/4 um in eight 10 um fingers at about 0.7 uA, every sg13_lv device has fingers of 10 um or less (a test in `tests/test_cells.py` fails otherwise), and the operating point and divider were chosen again (next entry).
-- With the sensor in fingers, removing the D leg (k set by Ru alone) left 3.8 to 7% over the five MOS corners and -40 to 125 C in the best fits of k and c, taken from DC operating points of tpc against the needed vcomp of the core bench. Lowering the ring's swing instead raises S towards the 6.9 per volt of row replica_slope, and the mismatch sigma with it. We kept a smaller Rg leg: Ru 20, Rl 22 and Rg 196 units of 10.35 kOhm, k = 2.21, (Rl/Rg) VREG = 0.135 V and Rl/Rp = 5.5. Because the sensor's source gate also takes a VREG fraction, the two VREG terms now nearly cancel, and the frequency moves by 0.02% per 1% of VBG at tt (bandgap bench, -1.04% before).
+- With the sensor in fingers, removing the D leg (k set by Ru alone) left 3.8 to 7% over the five MOS corners and -40 to 125 C in the best fits of k and c, taken from DC operating points of tpc against the needed vcomp of the core bench. Lowering the ring's swing instead raises S towards the 6.9 per volt of row replica_slope, and the mismatch sigma with it. We kept a smaller Rg leg: Ru 20, Rl 22 and Rg 196 units of 10.35 kOhm, k = 2.21, (Rl/Rg) VREG = 0.135 V and Rl/Rp = 5.5. Because the sensor's source gate also takes a VREG fraction, the two VREG terms now nearly cancel, and the frequency moves by 0.005% per 1% of VBG at tt (bandgap bench in the CI run of 0534263, -1.04% before).
 - Ru, Rl, Rg, Ra and Rb were 1 um meanders and Rp a 2 um straight strip in ptat, while bent and straight rppd strips differ in the kit's model. Every ratio resistor is now a string of straight 1 um rppd strips built of one 40 um unit (10.35 kOhm), with 320 um strips of the same width for Rg and Rb, and Rp (4 units) sits in tpc beside Rl, which it will be interleaved with. ptat has a port RP for it.
 - Between the rppd corners at ss, i_ptat moved 2.27% beyond 1/Rp at -40 C and 1.90% at 125 C (DC operating points of ptat with Rp from an ideal VREG, the sheet resistance at 234 and 286 Ohm), because the 2-unit side of the 2 against 16 units of 40/4 um ran near moderate inversion, where Delta-VGS grows with the current. We tried three pairs, each unit 40 um wide in 10 um fingers (same operating points, ss, -40 and 125 C): 2 against 16 units at L = 1 um gave +0.17 and -0.10% but doubled the pair's mismatch to 0.26 mV; 4 against 40 units at 1 um gave -0.15 and -0.66%, because at 125 C the junction leakage of the large side takes over; 3 against 30 units at 1.5 um gave +0.24 and -0.15%, with 0.17 mV of pair mismatch and i_ptat within 0.7% of the old value from -40 to 125 C. The last is kept. The pair alone still moves about 0.5% beyond 1/Rp at -40 C, and the output mirror takes back 0.2 to 0.3%. The new row iptat_rp_ratio reads 0.249% at -40 C and 0.157% at 125 C (ptat bench at slow), and i_ptat now settles in 16.7 us at slow_lowrc with the 100 us ramp (startup bench, 17.5 us before), because the pair's gate area fell from 2880 to 1980 um2. At ff, 125 C the same check reads 0.58% (`make crossings`), which is not analysed yet (junction leakage of the large side moved the 4-against-40 pair the same way at 125 C); the row is held at ss, as the review asked, and the compensation table's ff corners stay within +4.44%.
 - The compensation was fitted to the locked corners alone, which held only tt, ss and ff MOS. The clock bench at sf with low R and C, -40 C, 3.0 V ran at +6.38% against typical, where the locked corners gave 4.09%. sf_lowrc now replaces fast_highrc in the locked corners, and the refit (entries above) was judged on the core bench at every MOS corner with typical, low and high R and C from -40 to 125 C (`make compensation`, 150 runs): the largest error over that map is +4.56% at fs_lowrc, 125 C, and sf_lowrc stays within +0.57 to +3.05%.
-- The loops bench stretched tpc's 10 kOhm input resistor to break the TPC loop, so the divider tap drove neither the resistor nor OPA2's input gate. The loop is now broken between a copy of the resistor and OPA2's input with a double injection (a series voltage and a shunt current source, combined after Middlebrook), so both sides keep their real load, and every amplifier takes its current from the bias cell. At that break every run's operating point failed: Newton, gmin stepping and source stepping all gave up, and ngspice took the end of a transient as the point, with the ring caught mid-swing (o1p and o1n up to 0.23 V apart), so each loop was linearised off balance: at tt, -40 C, 3.0 V the replica loop read 65.8 degrees against 69.9 at the balanced point, and the TPC loop 53.7 against 53.7. Fixed nodesets taken at one corner were not robust: 37 of them converged at all 20 points of the rows, yet renaming two of the same nets (a capacitor's inner node for the node it sits on) broke two points. The bench now finds the point in two passes: a first at reltol 1e-3, whose node voltages (each ring pair at its mean) become the nodesets of the sign-off pass, which then converges directly at all 20 points (tt, slow, fast, slow_lowrc and sf_lowrc at -40 and 125 C, 3.0 and 3.6 V). A run prints no figure if the ring's pairs differ by 1 mV or more, and a loops run takes about 3 s instead of 50.
+- The loops bench stretched tpc's 10 kOhm input resistor to break the TPC loop, so the divider tap drove neither the resistor nor OPA2's input gate. The loop is now broken between a copy of the resistor and OPA2's input with a double injection (a series voltage and a shunt current source, combined after Middlebrook), so both sides keep their real load, and every amplifier takes its current from the bias cell. At that break every run's operating point failed: Newton, gmin stepping and source stepping all gave up, and ngspice took the end of a transient as the point, with the ring caught mid-swing (o1p and o1n up to 0.23 V apart), so each loop was linearised off balance: at tt, -40 C, 3.0 V the replica loop read 65.8 degrees against 69.9 at the balanced point, and the TPC loop 53.7 against 53.7. Fixed nodesets taken at one corner were not robust: 37 of them converged at all 20 points of the rows, yet renaming two of the same nets (a capacitor's inner node for the node it sits on) broke two points. The bench now finds the point in two passes: a first at reltol 1e-3, which still ends in ngspice's transient fallback (the sign-off's note on the loops bench is about this pass), and whose node voltages (each ring pair at its mean) become the nodesets of the sign-off pass. That pass runs with the fallback turned off (`optran` with a step of 0), so its point and each AC run's point must converge from the seeds or the run stops with an error; it converges directly at all 20 points (tt, slow, fast, slow_lowrc and sf_lowrc at -40 and 125 C, 3.0 and 3.6 V). A run also prints no figure if the ring's pairs differ by 1 mV or more, and a loops run takes about 3 s instead of 50. With ptat's pair written as one device a side (an entry below), the first pass's fallback stopped with "timestep too small" at sf_lowrc, -40 C, 3.0 V; holding the ring with por_n low in the first pass, or ramping the supplies in the fallback's transient, then made the first or the second pass fail at one to four of the -40 C, 3.0 V points instead, so neither was kept, and the first pass stays fragile against changes of the netlist.
 - On the loaded break the TPC loop had 50.5 to 59.6 degrees (loops bench at the five locked corners), 50.5 at slow_lowrc, -40 C, 3.0 V, where the low Miller capacitance puts the crossing at 312 kHz. There, 15 degrees of excess phase at the crossing came from the tap's pole (the divider's 100 kOhm on OPA2's input gate) and 24 degrees from OPA2's output stage. A 1 pF cap_cmim across Rl puts a zero at about 0.7 MHz: 61.6 degrees at that point and 61.6 to 70.8 over the locked corners; 0.5 pF gave 56.2 and 2 pF 68.2 at the worst point, with the crossing 8% higher. The planted fault on OPA2's Miller capacitor (0.2 pF for 2 pF) still takes the margin to 18 to 25 degrees.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
