@@ -237,8 +237,8 @@ every millivolt at vcomp is booked through S.
        these lengths (``doc/failures.md``).
      - The locked ``freq_sigma`` row. The planted fault on ptat's output mirror (drawn 12 um
        wide for 10 um, about 20% more i_ptat), which row ``model_freq_typ`` must catch through
-       the model's fits: on a copy at tt the model ran at 9.735 MHz against 9.744 MHz from the
-       transistors (``signoff sim signoff/lubtick.toml model --corner tt``).
+       the model's fits: on a copy at tt the model ran at 9.252 MHz against 9.259 MHz from the
+       transistors (the faults check of the CI run of 0534263).
    * - C4
      - The TPC loop has low poles at the tap and at vcomp and may ring.
      - medium

@@ -164,8 +164,8 @@ The transistors' frequency here is the core's from a forced VREG, without d2s an
 clock bench's figure. The project's row `model_freq_typ` holds the model's own frequency at tt to the
 specification's typical window (7.68 to 8.32 MHz), so that a circuit change that moves the frequency shows
 in the model through its fits. Its planted fault draws ptat's output mirror 12 um wide for 10 um: on that
-copy the model ran at 9.735 MHz against 9.744 MHz from the transistors at tt, still agreeing within 0.09%
-(`signoff sim signoff/lubtick.toml model --corner tt` on the patched copy). The model's temperature sweep (`doc/model_sweep.md`) stays within 0.53% of the
+copy the model ran at 9.252 MHz against 9.259 MHz from the transistors at tt, still agreeing within 0.08%
+(the faults check of the CI run of 0534263). The model's temperature sweep (`doc/model_sweep.md`) stays within 0.53% of the
 transistors at -40, 27, 60 and 125 C at tt, slow and fast, and its power cycling is in
 `doc/model_power_cycling.md`.
 
