@@ -47,8 +47,8 @@ crossings: setup
 
 # MAIN JOB
 # The whole macro at typical, with every figure that the clock bench prints.
-macro: setup
-	signoff sim signoff/lubtick.toml clock --corner tt
+macro: setup layout
+	signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3
 
 # PD pulse widths of 2 ns to 3 us at slow and fast, outside CI (about 75 CPU minutes, 12 minutes on six cores).
 # The results, failures included, go into doc/pulse_sweep.md.
