@@ -98,6 +98,8 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - With the model's planted fault, the faults check reruns the model bench at tt after the specification check, about 1.5 minutes more at the end of a CI run that already took 28.2 minutes (CI run of commit 4fdac55). The pulses bench's four wakes in one run were still the critical path, so its three pulse cases now run side by side (parameter case, each run a power-up wake and one case): the longest run, slow with the 1 us power-down, takes 6.9 minutes against about 12, with the same figures (0 violations, READY 20.807 us at slow; `signoff sim signoff/lubtick.toml pulses --corner slow,fast -j 6`).
 - The first pulse-width sweep after that change started 36 runs instead of 12 (`make pulse-sweep`): signoff sim takes a bench's parameters from the rows' `at` values unless `--at` names them, so each width ran at case 1, 2 and 3 with sweep=1, and at cases 1 and 3 that left no stage with a pulse. The sweep was stopped, the sweep parameter was dropped, and the sweep now runs case=2, which is stages 2 and 4 alone; it then gave 12 runs, all passing.
 - The ptat bench's rppd check first took operating points after its transient. Its PWL supply reads 0 V at DC, and with a DC value of 3.0 V the operating point failed, fell back to a transient op and left ptat_good low. The check now runs two 40 us transients of its own (rp_check = 1), one at each sheet resistance.
+- The first loops bench with the two-pass operating point printed no figure: its measures read the plots `ac1`, `ac3`, `ac5` and `ac7` by name, and after the first pass and `reset` ngspice named the first AC plot `ac2`. Each series run now keeps its plot's name (`set tv_plot = $curplot`) and the measures read `{$tv_plot}.tv`.
+- `make compensation` printed the worst point of the map as fs_lowrc at -20 C while `doc/compensation.md` gave 125 C: the loop over the locked corners reused the name of the worst point's temperature. The loop has a name of its own; the file was right.
 - `.ci/run` on a clean clone of d912cea took 37.2 minutes (the macro's specification check 2083 s, 255 minutes of runs side by side on 8 cores, 97% of the cores busy), against the 30 minute aim. This machine runs the earlier netlist's spread sample in 62 CPU s against the 54 s recorded before, and the clock runs took 5 to 8 minutes each under full load against 4.9 minutes alone before. ptat's pair written as 33 instances of one unit each made a lone spread sample 19% slower than with the earlier ptat (73.7 against 62.4 CPU s; collapsing tpc's resistor strings saved only 2%). Each side of the pair was then written as one device of its units' fingers (same i_ptat, and the same mismatch in the kit's model, whose threshold sigma scales with a side's whole gate area): a lone sample took 63 s, but the CI run of c616e20 still took 35.9 minutes with the same 255 minutes of runs, and the loops bench's first pass failed there with "timestep too small" at sf_lowrc, -40 C, 3.0 V. That change was taken back. Listing the project's long rows first (pulses, the interior point, ring_start, the gate bench) is kept. The CPU budget of the sign-off (review finding E5) stays open for the next piece of work.
 
 ## Wake logic flow
