@@ -247,7 +247,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 | Command | What it does |
 |---|---|
-| `make macro` | Sets everything up and runs the main job: the whole macro at typical, printing every clock figure |
+| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure (7.921 MHz; 5.2 minutes with the set-up on a clean clone of 5a0f3dd with an empty HOME) |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
