@@ -66,32 +66,32 @@ Cwire_reg_out reg_out 0 1p
 + ns49=0 ns50=0 ns51=0 ns52=0 ns53=0 ns54=0 ns55=0 ns56=0 ns57=0 ns58=0 ns59=0 ns60=0 ns61=0 ns62=0 ns63=0 ns64=0
 + ns65=0 ns66=0 ns67=0 ns68=0 ns69=0 ns70=0 ns71=0 ns72=0 ns73=0 ns74=0 ns75=0 ns76=0 ns77=0 ns78=0 ns79=0 ns80=0
 + ns81=0 ns82=0 ns83=0 ns84=0 ns85=0 ns86=0 ns87=0 ns88=0 ns89=0 ns90=0 ns91=0 ns92=0 ns93=0 ns94=0 ns95=0 ns96=0
-+ ns97=0 ns98=0 ns99=0 ns100=0 ns101=0 ns102=0 ns103=0
++ ns97=0 ns98=0 ns99=0 ns100=0 ns101=0 ns102=0
 .param nsr1=0 nsr2=0 nsr3=0 nsr4=0 nsr5=0 nsr6=0
 * bias
 .nodeset v(xbias.pg)={ns1} v(xbias.ng)={ns2} v(xbias.nc)={ns3} v(xbias.ns)={ns4} v(xbias.pc)={ns5} v(xbias.p1)={ns6}
 .nodeset v(xbias.p2)={ns7} v(xbias.n1)={ns8} v(xbias.n2)={ns9} v(xbias.o1)={ns10} v(xbias.o2)={ns11} v(xbias.o3)={ns12}
-.nodeset v(xbias.o4)={ns13} v(xbias.o5)={ns14} v(xbias.start)={ns15} v(xbias.sense)={ns16} v(xbias.pdb)={ns17} v(xbias.mgw_0)={ns18}
-.nodeset v(xbias.msw_0)={ns19} v(bgood)={ns20} v(ib_reg)={ns21} v(ib_tpc)={ns22} v(ib_rep)={ns23} v(ib_d2s)={ns24}
-.nodeset v(ib_pd)={ns25}
+.nodeset v(xbias.o5)={ns13} v(xbias.start)={ns14} v(xbias.sense)={ns15} v(xbias.pdb)={ns16} v(xbias.mgw_0)={ns17}
+.nodeset v(xbias.msw_0)={ns18} v(bgood)={ns19} v(ib_reg)={ns20} v(ib_tpc)={ns21} v(ib_rep)={ns22} v(ib_d2s)={ns23}
+.nodeset v(ib_pd)={ns24}
 * ptat
-.nodeset v(xptat.pc1)={ns26} v(xptat.pd1)={ns27} v(xptat.po)={ns28} v(xptat.pg)={ns29} v(xptat.ninj)={ns30} v(xptat.nc)={ns31}
-.nodeset v(xptat.nd)={ns32} v(xptat.rx)={ns33} v(xptat.rr1)={ns34} v(xptat.rr2)={ns35} v(xptat.rr3)={ns36} v(xptat.rr4)={ns37}
-.nodeset v(xptat.rr5)={ns38} v(xptat.rr6)={ns39} v(xptat.rr7)={ns40} v(xptat.startb)={ns41} v(xptat.weak)={ns42} v(xptat.pdb)={ns43}
-.nodeset v(ptat_good)={ns44} v(rp)={ns45}
+.nodeset v(xptat.pc1)={ns25} v(xptat.pd1)={ns26} v(xptat.po)={ns27} v(xptat.pg)={ns28} v(xptat.ninj)={ns29} v(xptat.nc)={ns30}
+.nodeset v(xptat.nd)={ns31} v(xptat.rx)={ns32} v(xptat.rr1)={ns33} v(xptat.rr2)={ns34} v(xptat.rr3)={ns35} v(xptat.rr4)={ns36}
+.nodeset v(xptat.rr5)={ns37} v(xptat.rr6)={ns38} v(xptat.rr7)={ns39} v(xptat.startb)={ns40} v(xptat.weak)={ns41} v(xptat.pdb)={ns42}
+.nodeset v(ptat_good)={ns43} v(rp)={ns44}
 * tpc
-.nodeset v(iptat)={ns46} v(tpc_return)={ns47} v(igate)={ns48} v(vcomp)={ns49} v(xtpc.ntail)={ns50} v(xtpc.inp)={ns51}
-.nodeset v(xtpc.nd)={ns52} v(xtpc.ngate)={ns53} v(xtpc.ncz)={ns54} v(xtpc.u1)={ns55} v(xtpc.u2)={ns56} v(xtpc.u3)={ns57}
-.nodeset v(xtpc.u4)={ns58} v(xtpc.l1)={ns59} v(xtpc.l2)={ns60} v(xtpc.l3)={ns61} v(xtpc.l4)={ns62} v(xtpc.l5)={ns63}
-.nodeset v(xtpc.l6)={ns64} v(xtpc.g1)={ns65} v(xtpc.g2)={ns66} v(xtpc.g3)={ns67} v(xtpc.g4)={ns68} v(xtpc.g5)={ns69}
-.nodeset v(xtpc.g6)={ns70} v(xtpc.a1)={ns71} v(xtpc.a2)={ns72} v(xtpc.ns)={ns73} v(xtpc.vtp)={ns74}
+.nodeset v(iptat)={ns45} v(tpc_return)={ns46} v(igate)={ns47} v(vcomp)={ns48} v(xtpc.ntail)={ns49} v(xtpc.inp)={ns50}
+.nodeset v(xtpc.nd)={ns51} v(xtpc.ngate)={ns52} v(xtpc.ncz)={ns53} v(xtpc.u1)={ns54} v(xtpc.u2)={ns55} v(xtpc.u3)={ns56}
+.nodeset v(xtpc.u4)={ns57} v(xtpc.l1)={ns58} v(xtpc.l2)={ns59} v(xtpc.l3)={ns60} v(xtpc.l4)={ns61} v(xtpc.l5)={ns62}
+.nodeset v(xtpc.l6)={ns63} v(xtpc.g1)={ns64} v(xtpc.g2)={ns65} v(xtpc.g3)={ns66} v(xtpc.g4)={ns67} v(xtpc.g5)={ns68}
+.nodeset v(xtpc.g6)={ns69} v(xtpc.a1)={ns70} v(xtpc.a2)={ns71} v(xtpc.ns)={ns72} v(xtpc.vtp)={ns73}
 * replica
-.nodeset v(vrep_amp)={ns75} v(vcs)={ns76} v(vctrl)={ns77} v(xrep.ntail)={ns78} v(xrep.nd)={ns79} v(xrep.tg)={ns80}
-.nodeset v(xosc.t1)={ns81} v(xosc.t2)={ns82} v(xosc.t3)={ns83} v(xosc.tb)={ns84} v(xosc.td1)={ns85} v(xosc.td2)={ns86}
+.nodeset v(vrep_amp)={ns74} v(vcs)={ns75} v(vctrl)={ns76} v(xrep.ntail)={ns77} v(xrep.nd)={ns78} v(xrep.tg)={ns79}
+.nodeset v(xosc.t1)={ns80} v(xosc.t2)={ns81} v(xosc.t3)={ns82} v(xosc.tb)={ns83} v(xosc.td1)={ns84} v(xosc.td2)={ns85}
 * regulator
-.nodeset v(reg_out)={ns87} v(xreg.tail)={ns88} v(xreg.nb)={ns89} v(xreg.nbs)={ns90} v(xreg.ss)={ns91} v(xreg.n1)={ns92}
-.nodeset v(xreg.nm)={ns93} v(xreg.n6)={ns94} v(xreg.gate)={ns95} v(xreg.rs)={ns96} v(xreg.rd)={ns97} v(xreg.low)={ns98}
-.nodeset v(xreg.bgoodb)={ns99} v(xreg.nor1)={ns100} v(xreg.nor2)={ns101} v(xreg.en)={ns102} v(xreg.enb)={ns103}
+.nodeset v(reg_out)={ns86} v(xreg.tail)={ns87} v(xreg.nb)={ns88} v(xreg.nbs)={ns89} v(xreg.ss)={ns90} v(xreg.n1)={ns91}
+.nodeset v(xreg.nm)={ns92} v(xreg.n6)={ns93} v(xreg.gate)={ns94} v(xreg.rs)={ns95} v(xreg.rd)={ns96} v(xreg.low)={ns97}
+.nodeset v(xreg.bgoodb)={ns98} v(xreg.nor1)={ns99} v(xreg.nor2)={ns100} v(xreg.en)={ns101} v(xreg.enb)={ns102}
 * ring pairs, each at the mean of its two sides
 .nodeset v(xosc.o1p)={nsr1} v(xosc.o1n)={nsr1} v(xosc.o2p)={nsr2} v(xosc.o2n)={nsr2} v(xosc.o3p)={nsr3} v(xosc.o3n)={nsr3}
 .nodeset v(xosc.d1p)={nsr4} v(xosc.d1n)={nsr4} v(xosc.d2p)={nsr5} v(xosc.d2n)={nsr5} v(outp)={nsr6} v(outn)={nsr6}
@@ -102,7 +102,7 @@ alter @n.xtpc.xrin.nr1[l] = 1
 option reltol=1e-3
 op
 set seeds = ( xbias.pg xbias.ng xbias.nc xbias.ns xbias.pc xbias.p1 xbias.p2 xbias.n1 xbias.n2 xbias.o1 xbias.o2 xbias.o3
-+ xbias.o4 xbias.o5 xbias.start xbias.sense xbias.pdb xbias.mgw_0 xbias.msw_0 bgood ib_reg ib_tpc ib_rep ib_d2s
++ xbias.o5 xbias.start xbias.sense xbias.pdb xbias.mgw_0 xbias.msw_0 bgood ib_reg ib_tpc ib_rep ib_d2s
 + ib_pd
 + xptat.pc1 xptat.pd1 xptat.po xptat.pg xptat.ninj xptat.nc xptat.nd xptat.rx xptat.rr1 xptat.rr2 xptat.rr3 xptat.rr4
 + xptat.rr5 xptat.rr6 xptat.rr7 xptat.startb xptat.weak xptat.pdb ptat_good rp

@@ -1,7 +1,6 @@
 * SUPPLIES
-* VDD ramps in 2 us with PD high, as at a power-on with the macro disabled. A bench that sets
-* supply_start=1 starts from the operating point with VDD and VBG up.
-Vdd vdd 0 pwl(0 {supply_start * vdd} 2u {vdd})
+* Each bench drives VDD itself. VBG ramps in 2 us with VDD, and a bench that sets supply_start=1 starts
+* from the operating point with both up.
 Vcore vcore 0 {vcore}
 Vbg bg 0 pwl(0 {supply_start * vbg} 2u {vbg})
 Rbg bg vbg_pin 10k

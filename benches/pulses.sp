@@ -3,6 +3,10 @@ Lubtick pulses bench: PD pulses and a power-down of the running macro, each foll
 .param supply_start=0
 .include macro_fixture.inc
 
+* SUPPLY
+* VDD ramps in 2 us with PD high, as at a power-on with the macro disabled.
+Vdd vdd 0 pwl(0 {supply_start * vdd} 2u {vdd})
+
 .param tpd=3u
 .param pulse_width=20n
 .param case=0

@@ -9,6 +9,7 @@ Lubtick spread bench: settled oscillator frequency of one mismatch sample
 .include ../cells/lubtick.spice
 .param supply_start=1
 .include macro_fixture.inc
+Vdd vdd 0 {vdd}
 
 * PD STIMULUS
 Vrequest request_a 0 0

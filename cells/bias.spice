@@ -57,8 +57,9 @@ XMOC2 IB_TPC nc o2 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd
 XMO2 o2 ng VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 uA sink, as XM1
 XMOC3 IB_REP nc o3 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; cascode, as XM7
 XMO3 o3 ng VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 uA sink, as XM1
-XMOC4 IB_D2S nc o4 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; cascode, as XM7
-XMO4 o4 ng VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 uA sink, as XM1
+* IB_D2S sits one lv PMOS diode below VREG, 0.56 V at ff, 125 C, 3.6 V, which leaves a cascode no
+* headroom, so d2s takes its current from XMO4 alone. d2s needs no exact copy.
+XMO4 IB_D2S ng VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 uA sink, as XM1
 XMOC5 IB_PD nc o5 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; cascode, as XM7
 XMO5 o5 ng VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 uA sink, as XM1
 

@@ -6,8 +6,9 @@ XMtail ntail IB VDD VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16
 
 * OPA1 INPUT PAIR AND MIRROR
 * VREP drives the mirror side, so a rising VREP raises VCS and pulls VREP back down.
-XMip nd VREP ntail VDD sg13_hv_pmos w=30u l=10u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 300 um2, 0.26 mV of threshold sigma
-XMin VCS VCOMP ntail VDD sg13_hv_pmos w=30u l=10u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
+* The pair's own n-well is tied to the tail, as in OPA2, so VDD does not reach VCOMP through the gate.
+XMip nd VREP ntail ntail sg13_hv_pmos w=30u l=10u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 300 um2, 0.26 mV of threshold sigma
+XMin VCS VCOMP ntail ntail sg13_hv_pmos w=30u l=10u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
 XMmd nd nd VSS VSS sg13_hv_nmos w=13.6u l=30u as=4.62p ad=4.62p ps=27.88u pd=27.88u  ; 2 uA at gm/ID 6 and Vgs under 0.9 V, which leaves the pair its drain headroom
 XMmo VCS nd VSS VSS sg13_hv_nmos w=13.6u l=30u as=4.62p ad=4.62p ps=27.88u pd=27.88u  ; matched to XMmd
 

@@ -6,9 +6,11 @@ XMtail ntail IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * OPA2 INPUT PAIR AND MIRROR
 * The divider tap (IPTAT) drives the mirror side, so a rising tap raises the output gate and pulls VCOMP down.
-XMip nd inp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 450 um2, 0.21 mV of threshold sigma; at 900 um2 the
+* The pair sits in its own n-well tied to the tail. With the well on VDD, each gate's capacitance to the
+* well put a VDD ramp into the tap and the sensor node, and VCOMP moved 22 mV on a 0.3 V/us ramp.
+XMip nd inp ntail ntail sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 450 um2, 0.21 mV of threshold sigma; at 900 um2 the
 * tap's pole took the TPC margin to 41.5 degrees at fast, -40 C, 3.0 V
-XMin ngate vtp ntail VDD sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
+XMin ngate vtp ntail ntail sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
 XMmd nd nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 uA at gm/ID 6 and Vgs under 0.9 V, the pair's drain headroom, 280 um2
 XMmo ngate nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matched to XMmd
 

@@ -184,6 +184,41 @@ def invariant_violations(traces, events, period):
     return violations, notes
 
 
+# POWER-DOWN CURRENT
+PD_SETTLE = 10e-6
+PD_MIN_WINDOW = 0.5e-6
+PD_SLICES = (1e-6, 5e-6)
+
+
+def mean_over(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if stop - start < PD_MIN_WINDOW or np.count_nonzero(inside) < 2:
+        return None
+    return float(np.trapezoid(wave[inside], time[inside]) / np.ptp(time[inside]))
+
+
+def power_down_figures(time, vdd, supply_current, pd_falls, pd_rises):
+    """Settled power-down current after power-up and after PD rises at the end, each 10 us after its event.
+
+    A run that holds neither window gives no figure. pd_ua is the larger of the two, and the current in
+    1 us slices 1 and 5 us after PD rises shows the transient that precedes it.
+    """
+    before = time < pd_falls[0]
+    powered = time[before & (vdd >= 0.99 * float(np.max(vdd[before])))]
+    after_up = mean_over(time, supply_current, powered[0] + PD_SETTLE, pd_falls[0] - 0.1e-6) if len(powered) else None
+    last_rise = pd_rises[pd_rises > pd_falls[-1]]
+    after_run = mean_over(time, supply_current, last_rise[0] + PD_SETTLE, time[-1]) if len(last_rise) else None
+    if after_up is None and after_run is None:
+        return {}
+    if after_up is None or after_run is None:
+        raise MeasureError("the run holds only one of the two settled power-down windows")
+    figures = {"pd_ua": 1e6 * max(after_up, after_run), "pd_powerup_ua": 1e6 * after_up, "pd_after_run_ua": 1e6 * after_run}
+    for delay in PD_SLICES:
+        figures[f"pd_after_{delay * 1e6:.0f}us_ua"] = 1e6 * mean_over(time, supply_current, last_rise[0] + delay,
+                                                                      last_rise[0] + delay + 1e-6)
+    return figures
+
+
 # CLOCK FIGURES
 def clock_figures(traces, rails=()):
     time = traces["time"]
@@ -232,10 +267,6 @@ def clock_figures(traces, rails=()):
                 level = value_at(time, wave, rise)
                 rail_cycles += int(level < RAIL_MARGIN or level > top - RAIL_MARGIN)
 
-    pd_window = (time > pd_falls[0] - 1e-6) & (time < pd_falls[0] - 0.1e-6)
-    if np.count_nonzero(pd_window) < 2:
-        raise MeasureError("less than 1 us of power-down before PD falls")
-    pd_current = float(np.trapezoid(supply_current[pd_window], time[pd_window]) / np.ptp(time[pd_window]))
     ready_times = {f"wake{index + 1}": wake["ready"] - wake["fall"] for index, wake in enumerate(wakes) if wake["ready"] is not None}
     _, slowest_wake = worst(ready_times, 0.0)
     figures = {
@@ -245,12 +276,12 @@ def clock_figures(traces, rails=()):
         "ready_error_pct": ready_error,
         "violations": violations,
         "active_ma": active * 1e3,
-        "pd_ua": pd_current * 1e6,
         "wakes": len(wakes),
         "rail_cycles": rail_cycles,
     }
     for key, value in ready_times.items():
         figures[f"ready_{key}_us"] = value * 1e6
+    figures.update(power_down_figures(time, traces["v(vdd)"], supply_current, pd_falls, events["pd_rises"]))
     if "v(xdut.vreg)" in traces:
         vreg = traces["v(xdut.vreg)"]
         figures["vreg_ripple_mv"] = 1e3 * float(np.ptp(vreg[inside]))
@@ -321,6 +352,83 @@ def spread_figures(traces):
         raise MeasureError(f"only {len(rises)} clk_osc cycles after por_n")
     period = float(np.mean(np.diff(rises[-SETTLED_PERIODS - 1:])))
     return {"freq_mhz": 1e-6 / period}, []
+
+
+# SUPPLY FIGURES
+SUPPLY_STEP_VOLTS = 5e-3
+
+
+def supply_figures(traces):
+    """Period deviation and invariant breaches while VDD steps and ripples on a running macro.
+
+    The run starts from the operating point with por_n high, so the count starts at the first point. The
+    settled period is taken from the last clk_osc periods before VDD first moves, and every CLK period
+    from the one that spans that moment is held against it.
+    """
+    time, clk_osc, ready, vdd = traces["time"], traces["v(xdut.clk_osc)"], traces["v(ready)"], traces["v(vdd)"]
+    half = CORE_VOLTS / 2
+    if traces["v(xdut.por_n)"][0] < half:
+        raise MeasureError("por_n is low at the start, so the run did not start from a settled point")
+    moved = np.nonzero(np.abs(vdd - vdd[0]) > SUPPLY_STEP_VOLTS)[0]
+    if len(moved) == 0:
+        raise MeasureError("VDD never moves")
+    first_step = time[moved[0]]
+    if np.ptp(vdd[time < first_step]) > SUPPLY_STEP_VOLTS:
+        raise MeasureError("VDD is not steady before its first step")
+
+    osc_rises = crossings(time, clk_osc, half, rising=True)
+    settled = osc_rises[osc_rises < first_step]
+    if len(settled) < SETTLED_PERIODS + 1:
+        raise MeasureError(f"only {len(settled)} clk_osc cycles before the first supply step")
+    period = float(np.mean(np.diff(settled[-SETTLED_PERIODS - 1:])))
+
+    ready_rises = crossings(time, ready, half, rising=True)
+    if len(ready_rises) == 0 or ready_rises[0] > first_step:
+        raise MeasureError("READY does not rise before the first supply step")
+    violations, notes = 0, []
+    # clk_osc starts high at the operating point, and the co-simulated logic, whose inputs start low,
+    # counts that first point as an edge.
+    count = int(np.count_nonzero(osc_rises < ready_rises[0])) + int(clk_osc[0] > half)
+    if count != EXPECTED_COUNT:
+        violations += 1
+        notes.append(f"{count} clk_osc cycles from the start to READY, not {EXPECTED_COUNT}")
+    ready_falls = crossings(time, ready, half, rising=False)
+    if np.any(ready_falls > ready_rises[0]):
+        violations += 1
+        notes.append("READY falls while PD is low")
+
+    # The run ends at a fixed time, so a high phase that the end cuts short is left out.
+    clk_rises = crossings(time, traces["v(clk)"], half, rising=True)
+    clk_falls = crossings(time, traces["v(clk)"], half, rising=False)
+    if len(clk_falls):
+        clk_rises = clk_rises[clk_rises < clk_falls[-1]]
+    events = {"pd_half": 0.5 * float(np.min(vdd)), "clk_rises": clk_rises, "clk_falls": clk_falls}
+    breaches, breach_notes = invariant_violations(traces, events, period)
+    violations += breaches
+    notes += breach_notes
+
+    before = clk_rises[clk_rises < first_step]
+    if len(before) == 0:
+        raise MeasureError("CLK does not run before the first supply step")
+    disturbed = clk_rises[clk_rises >= before[-1]]
+    if len(disturbed) < 2:
+        raise MeasureError("no CLK period after the first supply step")
+    deviations = np.diff(disturbed) / period - 1
+    worst_index = int(np.argmax(np.abs(deviations)))
+    notes.append(f"largest deviation in the period that starts at {disturbed[worst_index] * 1e6:.4f} us")
+
+    figures = {
+        "settled_mhz": 1e-6 / period,
+        "deviation_pct": 100.0 * float(np.max(np.abs(deviations))),
+        "violations": violations,
+        "periods": len(deviations),
+    }
+    after = time >= first_step
+    for name, label in [("v(xdut.vcomp)", "vcomp"), ("v(xdut.vcs)", "vcs"), ("v(xdut.vreg)", "vreg")]:
+        if name in traces:
+            wave = traces[name]
+            figures[f"{label}_excursion_mv"] = 1e3 * float(np.max(np.abs(wave[after] - value_at(time, wave, first_step))))
+    return figures, notes
 
 
 # GATE FIGURES
@@ -409,14 +517,15 @@ def gate_figures(traces):
 
 
 # COMMAND LINE
-CLOCK_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)", "i(vdd)"]
+CLOCK_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(vdd)", "v(xdut.clk_osc)", "v(xdut.por_n)", "i(vdd)"]
 PULSES_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(xdut.clk_osc)", "v(xdut.por_n)"]
+SUPPLY_TRACES = ["v(clk)", "v(ready)", "v(pd)", "v(vdd)", "v(xdut.clk_osc)", "v(xdut.por_n)"]
 GATE_TRACES = ["v(clk)", "v(clk_osc)", "v(clk_dly)", "v(clk_en)", "v(pd_lv)", "v(ready)"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print Lubtick's clock figures from an ngspice raw file.")
-    parser.add_argument("kind", choices=["clock", "pulses", "spread", "gate"])
+    parser.add_argument("kind", choices=["clock", "pulses", "spread", "gate", "supply"])
     parser.add_argument("raw", help="raw file written by the bench")
     parser.add_argument("--rail", action="append", default=[], metavar="TRACE:TOP",
                         help="an amplifier output whose cycles near a rail (0 or TOP volts) are counted")
@@ -431,6 +540,8 @@ def main(argv=None):
             figures, notes = pulses_figures(read_raw(args.raw, PULSES_TRACES + args.trace))
         elif args.kind == "gate":
             figures, notes = gate_figures(read_raw(args.raw, GATE_TRACES))
+        elif args.kind == "supply":
+            figures, notes = supply_figures(read_raw(args.raw, SUPPLY_TRACES + args.trace))
         else:
             figures, notes = spread_figures(read_raw(args.raw, ["v(xdut.clk_osc)", "v(xdut.por_n)"]))
     except MeasureError as error:

@@ -218,6 +218,118 @@ def test_spread_without_por_n_fails():
         measure.spread_figures(spread_traces(lambda time: np.zeros_like(time)))
 
 
+# POWER-DOWN CURRENT
+def power_down_case(level_up, level_run, fall=13e-6, rise=28e-6, end=40e-6):
+    """VDD up at 2 us, PD falling at fall and rising at rise, and a supply current that decays from 10 uA
+    to level_up after power-up and to level_run after PD rises, with 1 us time constants."""
+    time = np.arange(0, end, 5e-9)
+    vdd = np.clip(time / 2e-6, 0, 1) * 3.6
+    current = np.full_like(time, 100e-6)
+    up = time < fall
+    current[up] = level_up + 10e-6 * np.exp(-np.clip(time[up] - 2e-6, 0, None) / 1e-6)
+    down = time > rise
+    current[down] = level_run + 10e-6 * np.exp(-(time[down] - rise) / 1e-6)
+    return time, vdd, current, np.array([fall]), np.array([rise])
+
+
+@pytest.mark.parametrize("levels", [(0.4e-6, 1.5e-6), (1.5e-6, 0.4e-6)])
+def test_power_down_takes_the_larger_settled_window_in_either_order(levels):
+    figures = measure.power_down_figures(*power_down_case(*levels))
+    assert figures["pd_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["pd_powerup_ua"] == pytest.approx(levels[0] * 1e6, rel=1e-3)
+    assert figures["pd_after_run_ua"] == pytest.approx(levels[1] * 1e6, rel=1e-3)
+
+
+def test_power_down_transient_slices():
+    figures = measure.power_down_figures(*power_down_case(0.4e-6, 0.4e-6))
+    # The mean of 10 exp(-t) uA over 1 to 2 us is 10 (e^-1 - e^-2).
+    assert figures["pd_after_1us_ua"] == pytest.approx(0.4 + 10 * (np.exp(-1) - np.exp(-2)), rel=1e-3)
+    assert figures["pd_after_5us_ua"] == pytest.approx(0.4 + 10 * (np.exp(-5) - np.exp(-6)), rel=1e-3)
+
+
+def test_power_down_without_windows_gives_no_figure():
+    assert measure.power_down_figures(*power_down_case(0.4e-6, 0.4e-6, fall=3e-6, end=29e-6)) == {}
+
+
+def test_power_down_with_one_window_fails():
+    with pytest.raises(measure.MeasureError, match="only one"):
+        measure.power_down_figures(*power_down_case(0.4e-6, 0.4e-6, fall=3e-6))
+
+
+# SUPPLY BENCH
+def supply_traces(periods, ready_at=7.95e-6, step_at=9.5e-6, high_share=0.5):
+    """clk_osc from the given periods, CLK gated by READY, and VDD stepping from 3.0 to 3.3 V at step_at.
+
+    clk_osc starts high, as at the operating point, so READY at 7.95 us follows the 64th counted edge."""
+    time = np.arange(0, sum(periods), 0.1e-9)
+    rises = np.concatenate([[0.0], np.cumsum(periods)[:-1]])
+    index = np.searchsorted(rises, time, side="right") - 1
+    phase = time - rises[index]
+    clk_osc = np.where(phase < high_share * np.asarray(periods)[index], 1.2, 0.0)
+    ready = np.where(time > ready_at, 1.2, 0.0)
+    gate = np.asarray(rises)[index] > ready_at
+    return {
+        "time": time,
+        "v(xdut.clk_osc)": clk_osc,
+        "v(clk)": np.where(gate, clk_osc, 0.0),
+        "v(ready)": ready,
+        "v(pd)": np.zeros_like(time),
+        "v(vdd)": np.where(time > step_at, 3.3, 3.0),
+        "v(xdut.por_n)": np.full_like(time, 1.2),
+    }
+
+
+def clean_periods(count=180, period=125e-9):
+    return [period] * count
+
+
+def test_supply_known_answer():
+    periods = clean_periods()
+    periods[100] *= 1.03
+    figures, _ = measure.supply_figures(supply_traces(periods))
+    assert figures["settled_mhz"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["deviation_pct"] == pytest.approx(3.0, abs=0.1)
+    assert figures["violations"] == 0
+
+
+@pytest.mark.parametrize("order", [(100, 140), (140, 100)])
+def test_supply_largest_deviation_in_either_order(order):
+    periods = clean_periods()
+    periods[order[0]] *= 1.03
+    periods[order[1]] *= 0.96
+    figures, _ = measure.supply_figures(supply_traces(periods))
+    assert figures["deviation_pct"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_supply_short_high_phase_is_a_violation():
+    figures, notes = measure.supply_figures(supply_traces(clean_periods(), high_share=0.4))
+    assert figures["violations"] > 50
+    assert any("high phase" in note for note in notes)
+
+
+def test_supply_short_count_is_a_violation():
+    figures, notes = measure.supply_figures(supply_traces(clean_periods(), ready_at=7.8e-6))
+    assert figures["violations"] == 1
+    assert any("63 clk_osc cycles" in note for note in notes)
+
+
+def test_supply_ready_after_the_step_fails():
+    with pytest.raises(measure.MeasureError, match="READY"):
+        measure.supply_figures(supply_traces(clean_periods(), ready_at=10e-6))
+
+
+def test_supply_without_a_step_fails():
+    traces = supply_traces(clean_periods())
+    traces["v(vdd)"] = np.full_like(traces["time"], 3.0)
+    with pytest.raises(measure.MeasureError, match="never moves"):
+        measure.supply_figures(traces)
+
+
+def test_supply_missing_trace_fails(pulses_raw, capsys):
+    assert measure.main(["supply", str(pulses_raw)]) == 1
+    assert "no trace v(vdd)" in capsys.readouterr().err
+
+
 # GATE BENCH
 def synthetic_gate_raw(folder, **params):
     return run_case(folder, "synthetic_gate.sp", "gate.raw", **params)

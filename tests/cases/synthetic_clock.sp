@@ -18,6 +18,6 @@ Rload vdd 0 33k
 .control
 set filetype=binary
 tran 0.2n 15u 0 0.5n
-write clock.raw v(clk) v(ready) v(pd) v(xdut.clk_osc) v(xdut.por_n) i(vdd)
+write clock.raw v(clk) v(ready) v(pd) v(vdd) v(xdut.clk_osc) v(xdut.por_n) i(vdd)
 .endc
 .end
