@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables delay compensation mismatch-shares crossings macro pulse-sweep model-fits model-sweep model-cycling logic-fits layout layout-plot layout-rules logic check test clean
+.PHONY: all setup tables delay compensation mismatch-shares crossings supply-paths macro pulse-sweep model-fits model-sweep model-cycling logic-fits layout layout-plot layout-rules logic check test clean
 
 all: setup
 
@@ -13,10 +13,13 @@ $(VENV)/.done: requirements.txt scripts/setup
 	scripts/setup $(VENV)
 	touch $@
 
-tables: $(VENV)/.done
-	$(PYTHON) scripts/tables.py --temp 27
-	$(PYTHON) scripts/tables.py --temp -40
-	$(PYTHON) scripts/tables.py --temp 125
+# Each temperature's finger-width table is written last, so it stands for the set.
+TABLE_TEMPS := 27 -40 125
+
+tables: $(foreach temp,$(TABLE_TEMPS),build/tables/finger_width_T$(temp).csv)
+
+build/tables/finger_width_T%.csv: scripts/tables.py lubtick/kit.py $(VENV)/.done
+	$(PYTHON) scripts/tables.py --temp $*
 
 # The ring's delay table takes about 3 minutes a temperature, so it is not part of the set-up.
 delay: $(VENV)/.done
@@ -45,10 +48,27 @@ mismatch-shares: setup
 crossings: setup
 	$(PYTHON) scripts/crossings.py
 
+# SUPPLY PATHS
+# The supply bench with the VDD wave on one block at a time and the rest on a quiet 3.0 V, outside CI
+# (eight runs of about 5 CPU minutes), into doc/supply_paths.md.
+SUPPLY_PATHS_CORNER ?= tt
+
+supply-paths: setup layout
+	$(PYTHON) scripts/supply_paths.py --corner $(SUPPLY_PATHS_CORNER) --out doc/supply_paths_$(SUPPLY_PATHS_CORNER).md
+
 # MAIN JOB
-# The whole macro at typical, with every figure that the clock bench prints.
+# The whole macro at typical, with every figure that the clock bench prints. signoff names a block's
+# netlist NAME.schematic.spice when it simulates the schematic and NAME.spice when it simulates the
+# extraction, so the netlists folder tells which blocks come from a layout.
+MACRO_RUN := build/macro
+
 macro: setup layout
-	signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3
+	signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 --out $(MACRO_RUN)
+	@cd $(MACRO_RUN)/netlists && \
+	extracted=$$(ls *.spice | grep -v '\.schematic\.spice$$' | sed 's/\.spice$$//' | tr '\n' ' '); \
+	schematic=$$(ls *.schematic.spice | sed 's/\.schematic\.spice$$//' | tr '\n' ' '); \
+	echo "From their extraction: $${extracted:-none}"; \
+	echo "From their schematics: $${schematic:-none}"
 
 # PD pulse widths of 2 ns to 3 us at slow and fast, outside CI (about 75 CPU minutes, 12 minutes on six cores).
 # The results, failures included, go into doc/pulse_sweep.md.
@@ -129,6 +149,24 @@ check:
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# DATASHEET
+# doc/datasheet.md, the README's results and run times and doc/clock_tt.png from one whole sign-off run and
+# the drawn core's run beside it, as in make datasheet RUN=build/signoff/lubtick NAME="the CI run of abc1234".
+# The plot is drawn into build/ and copied only once the records are written, so that a run with a missing
+# input leaves the committed records as they were.
+.PHONY: datasheet
+
+RUN ?= build/signoff/lubtick
+DRAWN ?= $(dir $(patsubst %/,%,$(RUN)))osc_core
+
+datasheet: $(VENV)/.done
+	@test -n "$(NAME)" || { echo 'make datasheet: name the run, as in NAME="the CI run of abc1234"'; exit 1; }
+	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN)"; exit 1; }
+	@mkdir -p build/datasheet
+	$(PYTHON) scripts/plot_clock.py $(RUN)/spec/clock/tt/clock.raw build/datasheet/clock_tt.png --name "$(NAME)"
+	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.md --name "$(NAME)" --drawn $(DRAWN) --readme README.md
+	cp build/datasheet/clock_tt.png doc/clock_tt.png
 
 clean:
 	rm -rf build

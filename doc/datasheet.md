@@ -96,7 +96,23 @@ PD rising closes the gate in the next CLK low phase, so that the last high phase
 ## Untrimmed frequency error
 
 Against the typical of 7.921 MHz, the worst frequency is 8.216 MHz at fast temp=125 vdd=3.6,
-an error of +3.7% against the specification's 7%.
+an error of +3.7% against the specification's 7%. The stretch goal freq_error_stretch_margin_pct, which is
+printed only, reads 0.27%.
+
+## Real-number model
+
+The model bench compares the closed loop of ptat, tpc, the replica loop and the ring at a forced VREG with
+the real-number model, whose parameters are fitted at the same corner. The transistors' frequency is the core's,
+without d2s and the wake, so it is not the clock bench's figure. Row model_agreement requires the difference
+to be at most 1% at every corner.
+
+| Corner | Transistors (MHz) | Model (MHz) | Difference (%) | Model READY (us) |
+|---|---|---|---|---|
+| tt | 7.9334 | 7.9280 | 0.069 | 17.53 |
+| slow | 7.8911 | 7.8846 | 0.083 | 20.43 |
+| fast | 8.2661 | 8.2620 | 0.050 | 14.39 |
+| slow_lowrc | 8.0428 | 8.0387 | 0.051 | 14.95 |
+| sf_lowrc | 8.1745 | 8.1674 | 0.087 | 16.38 |
 
 ## Bandgap voltage
 
