@@ -54,10 +54,13 @@ Aseq_out [request stop] [request_a finish_a] seq_dac
 
 * The sequencer ends the run. The 80 us limit is reached only if READY never returns.
 * ngspice lowers trtol to 1 when XSPICE devices are present, which costs the ring about 400 points a
-* cycle. trtol 3 with a 1 ns step limit moves the frequency by less than 0.1% against a finer step.
+* cycle. Trapezoidal integration with trtol 7 and a 1 ns step limit gave 7.9224 MHz at tt against
+* 7.9229 MHz with a 0.5 ns limit and trtol 1, in 30% fewer iterations than gear with trtol 3 (7.9209 MHz,
+* netlist of 1172871). The header's gear stays for the other benches.
 .control
 set filetype=binary
-set xtrtol=3
+set xtrtol=7
+option method=trap
 save v(clk) v(ready) v(pd) v(vdd) v(finish_a) i(vdd) v(xdut.clk_osc) v(xdut.por_n) v(xdut.vreg) v(xdut.vcs) v(xdut.xtpc.ngate)
 stop when v(finish_a) > 0.5
 tran 0.5n 80u 0 1n

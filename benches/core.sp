@@ -23,7 +23,7 @@ Rpor por_src por_n 1k
 * which has about the closed-loop output resistance of tpc.
 Rpd pd_hv 0 10k
 Xptat vdd 0 vreg pd_hv iptat igate ptat_good rp ptat
-Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp tpc
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc
 Rsel vcomp vcomp_in 1
 Vforce vforce 0 0.45
 Rforce vforce vcomp_in 1e12

@@ -21,7 +21,7 @@ XMpd ib_pd ib_pd vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * tpc's own Rin is opened in the control section and this copy takes its place, so the divider
 * tap still drives the resistor and OPA2's input gate.
 Xptat vdd 0 vreg 0 iptat igate ptat_good rp ptat
-Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp tpc
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc
 XRin iptat tpc_return 0 rppd w=0.5u l=20u b=0  ; as tpc's Rin
 Vinject_tpc xtpc.inp tpc_return dc 0 ac 0
 Iinject_tpc 0 xtpc.inp dc 0 ac 0

@@ -32,8 +32,9 @@ Aspread_out [stop] [settled_a] seq_dac
 .control
 set filetype=binary
 save v(xdut.clk_osc) v(xdut.por_n) v(settled_a)
-* trtol and the step limit as in the clock bench, where they move the frequency by less than 0.1%.
-set xtrtol=3
+* Integration, trtol and the step limit as in the clock bench.
+set xtrtol=7
+option method=trap
 stop when v(settled_a) > 0.5
 tran 0.5n 20u 0 1n
 write spread.raw

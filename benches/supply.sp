@@ -22,10 +22,11 @@ Vrequest request_a 0 0
 * RING RELEASE
 .ic v(xdut.xosc.o1p)=1.2
 
-* The step limit and trtol are the clock bench's. The run ends 1.2 us after the 5 MHz ripple starts.
+* Integration, trtol and the step limit are the clock bench's. The run ends 1.2 us after the 5 MHz ripple starts.
 .control
 set filetype=binary
-set xtrtol=3
+set xtrtol=7
+option method=trap
 save v(clk) v(ready) v(pd) v(vdd) v(xdut.clk_osc) v(xdut.por_n) v(xdut.vcomp) v(xdut.vcs) v(xdut.vreg)
 tran 0.5n 23.2u 0 1n
 write supply.raw

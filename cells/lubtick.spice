@@ -18,7 +18,7 @@ xpd VDD VSS VREG PD CLK_EN IB_PD PD_HV PD_LV POR_N POR_HV PTAT_GOOD pd_ctrl
 xptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD RP ptat
 
 * COMPENSATED OSCILLATOR
-xtpc VDD VSS VREG IB_TPC IPTAT IGATE VCOMP PD_HV RP tpc
+xtpc VDD VSS VREG IB_TPC IPTAT IGATE VCOMP PD_HV RP PTAT_GOOD tpc
 xrep VDD VSS VREG IB_REP VCOMP VREP VCS VCTRL replica_amp
 xosc VREG VSS VCS VCTRL VREP OUTP OUTN POR_N osc_core
 

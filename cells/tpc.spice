@@ -1,4 +1,4 @@
-.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV RP
+.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV RP PTAT_GOOD
 
 * OPA2 BIAS
 XMb IB IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA in, IB 0.8 to 1 V below VDD
@@ -75,6 +75,11 @@ XMsen vtp vtp VREG VREG sg13_lv_pmos w=80u l=4u ng=8 as=27.2p ad=27.2p ps=160.68
 * With the sensor off, its gate capacitance carries vtp up with VREG, and only the source current, tens of
 * nA when cold at ss, pulls it back. vtp is held at VSS in power-down, so the diode charges it from below.
 XMrst vtp PD_HV VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; power-down reset of vtp
+* The reset also holds until ptat is good, because OPA2's well rides on its tail: as the tail rose with VREG
+* in the wake, it coupled vtp above VREG before the sensor had current, and the loop stuck with VCOMP at VREG.
+XMgi ptbad PTAT_GOOD VREG VREG sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter on VREG, as PTAT_GOOD
+XMgn ptbad PTAT_GOOD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter
+XMrsg vtp ptbad VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; wake reset of vtp
 
 .ends tpc
 
