@@ -10,10 +10,12 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+POLLS = 600
 FIGURES = ["deviation_pct", "violations", "vcomp_excursion_mv", "vcs_excursion_mv", "vreg_excursion_mv"]
 POST = [sys.executable, "-m", "lubtick.measure", "supply", "supply.raw",
         "--trace", "v(xdut.vcomp)", "--trace", "v(xdut.vcs)", "--trace", "v(xdut.vreg)"]
@@ -61,9 +63,17 @@ def main():
     work = ROOT / args.work
     shutil.rmtree(work, ignore_errors=True)
     command = ["signoff", "sim", "signoff/lubtick.toml", "supply", "--corner", args.corner, "--out", str(work / "whole")]
-    if subprocess.run(command, cwd=ROOT).returncode != 0:
-        raise SystemExit("the supply bench failed with every block on the stepped supply")
+    whole_run = subprocess.Popen(command, cwd=ROOT)
+
+    # The copies start as soon as signoff has written its deck, and run beside the whole macro's run.
     template = work / "whole" / "spec" / "supply" / args.corner
+    for _ in range(POLLS):
+        if (template / "run.log.cmd").exists() or whole_run.poll() is not None:
+            break
+        time.sleep(1)
+    if not (template / "run.sp").exists():
+        whole_run.kill()
+        raise SystemExit("signoff wrote no supply deck")
     deck = (template / "run.sp").read_text()
     folders = {}
     for instance in top_instances(deck):
@@ -74,6 +84,8 @@ def main():
         folders[instance] = folder
     with ThreadPoolExecutor(args.jobs) as pool:
         results = dict(zip(folders, pool.map(run, folders.values())))
+    if whole_run.wait() != 0:
+        raise SystemExit("the supply bench failed with every block on the stepped supply")
     whole = dict(re.findall(r"^(\w+) = (\S+)$", (template / "post.log").read_text(), re.MULTILINE))
     results = {"every block": (whole, ""), **results}
 
