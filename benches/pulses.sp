@@ -97,10 +97,12 @@ Aseq_out [request finish] [request_a finish_a] seq_dac
 
 * The sequencer ends the run. The 200 us limit is reached only if READY stops returning.
 * The figures here are counts and READY times, so trtol is raised to 7, which is safe only with the
-* 1 ns step limit. At a 10 ns limit the ring stalled.
+* 1 ns step limit. At a 10 ns limit the ring stalled. Integration is trapezoidal, as in the clock bench:
+* at slow, case 3, the same counts and READY at 20.91 against 20.83 us with gear, in 38% less time.
 .control
 set filetype=binary
 set xtrtol=7
+option method=trap
 save v(clk) v(ready) v(pd) v(finish_a) v(xdut.clk_osc) v(xdut.por_n) v(xdut.vreg)
 stop when v(finish_a) > 0.5
 tran 0.5n 200u 0 1n
