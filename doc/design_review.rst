@@ -8,10 +8,8 @@ compensation revision (a weak-inversion temperature term and a ring start switch
 which added T1 to T5, and F1 came from reading the first cut's waveforms. The change of the sensor
 source to a PTAT gate drive, made after the ring was measured, had its own review (C rows). The complete
 build was reviewed again, with its netlists, benches, drawn core and first run (D rows), and so was the
-plan of its revision (E rows). The rows below are the ones that the compensation's refit answers; D5 to
-D9, E3 and E5 (supply steps, the power-down window, the main job, the drawn compensation core and the CI
-budget) belong to later work and are not built yet. We keep
-each finding with its fix and the test or run that covers it.
+plan of its revision (E rows). D9 (the drawn compensation core and the mended ring core) belongs to later
+work and is not built yet. We keep each finding with its fix and the test or run that covers it.
 
 Most findings share one cause. The frequency moves by S = 2/ov - 1/dV per volt of error in vcomp, so
 every millivolt at vcomp is booked through S.
@@ -295,8 +293,8 @@ every millivolt at vcomp is booked through S.
      - The locked ``tpc_margin``, ``replica_margin`` and ``regulator_margin`` rows on that bench
        at the five locked corners (61.6 to 70.7, 69.9 to 70.7 and 73.7 to 81.1 degrees in the CI
        run of 0534263), the locked ``ready_accuracy`` and ``ready_time`` rows (bench
-       ``clock``), and the planted fault on OPA2's Miller capacitor. The supply bench (D7) is
-       not built yet.
+       ``clock``), and the planted fault on OPA2's Miller capacitor. The supply bench's rows
+       (D7).
    * - D3
      - The locked corners held only tt, ss and ff MOS; the clock bench at sf with low R and C,
        -40 C, 3.0 V ran at +6.38% against typical where the locked corners gave 4.09%.
@@ -315,6 +313,42 @@ every millivolt at vcomp is booked through S.
        (bandgap bench in the CI run of 0534263).
      - Row ``vbg_sensitivity`` (bench ``bandgap``, VREG at 1.188 and 1.212 V in the closed loop
        of the core bench, at most 0.5), and its line in the datasheet.
+   * - D5
+     - The clock bench averaged the power-down current from 2.0 to 2.9 us, on a transient that
+       fell from 2.26 to 0.92 uA at fast, 125 C, 3.6 V, while the settled current is about 17 nA.
+     - low
+     - At 125 C and 3.6 V the clock bench holds PD high for 13 us and runs 11 us after PD
+       rises; pd_ua is the larger of the two settled currents, each 10 us after its event, and
+       the datasheet gives the current 1 and 5 us after PD rises. The other runs skip both
+       windows.
+     - The locked ``pd_current`` row at fast, 125 C, 3.6 V, and the measurement's tests in
+       ``tests/test_measure.py`` (both windows, either order, a run with one window fails).
+   * - D6
+     - d2s's bias cascode XMOC4 had 27 mV across it at ff, 125 C, 3.6 V against a 197 mV
+       saturation voltage.
+     - low
+     - The cascode on IB_D2S is dropped and the comments say why. XMO4 alone has 0.564 V
+       across it against 0.179 V of saturation voltage there, and copies 3.051 uA against the
+       regulator's cascoded 3.063 uA.
+     - The bias cell's operating point at fast, 125 C, 3.6 V (the loops bench's point),
+       recorded in ``doc/failures.md``.
+   * - D7
+     - A 0.6 V VDD step in 1 us while running moved the frequency by 25.8%, and 100 mV of
+       1 MHz ripple gave 1.64% of period jitter.
+     - medium
+     - A supply bench with VDD steps of 3.0, 3.3, 3.6 and 3.3 V with 1 us edges and 60 mV of
+       ripple at 200 kHz and 5 MHz after READY. It read 8.07% at tt with the TPC loop at 55
+       degrees or more. The path was OPA2's input wells (E3), now tied to the pair's tails.
+     - Rows ``supply_deviation`` (at most 2%) and ``supply_function`` (no violation) at tt,
+       slow and fast, and ``make supply-paths``, which runs the bench with the VDD wave on one
+       block at a time (``doc/supply_paths_tt.md``).
+   * - D8
+     - ``make macro`` stopped after 46 s on a fresh clone and planned six clock runs.
+     - medium
+     - The target builds the set-up and the drawn core, runs the clock bench once at tt, 3.3 V,
+       27 C, and prints which blocks come from their extraction.
+     - ``.ci/run``, which runs ``make macro`` beside ``make check`` on its clean clone and fails
+       when the main job fails.
    * - E1
      - In 10 um fingers the sensor sits near 0.26 V, so dV would fall to 0.35 V and D would have
        to be negative.
@@ -331,6 +365,16 @@ every millivolt at vcomp is booked through S.
        inversion. slow_lowrc stays locked.
      - Row ``iptat_rp_ratio`` (bench ``ptat`` at slow, -40 and 125 C, at most 0.3%), and the
        locked error goal at slow_lowrc.
+   * - E3
+     - 2% of period is about 5 mV at vcomp, 17 nA into the tap or 24 mV on VREG, so a larger
+       TPC margin alone cannot hold a supply step to 2%.
+     - high
+     - The supply bench with the VDD wave on one block at a time put 7.74% of the 8.07% on tpc
+       and 0.76% on replica_amp. Both amplifiers' input pairs now sit in n-wells tied to their
+       tails, and vtp is held at VSS until ptat is good, because the tail-tied well lifted it in
+       the wake. The TPC loop keeps its 1 pF across Rl from D2.
+     - The supply bench's rows at tt, slow and fast, ``make supply-paths``, and the locked
+       ``ready_time`` and ``tpc_margin`` rows.
    * - E4
      - Rp sat in ptat while it was to be interleaved with tpc's Rl, and the ratio resistors were
        bent strips while Rp was straight, which moves Rl/Rp by about 1.1% in the kit's model.

@@ -226,11 +226,12 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 | Command | What it does |
 |---|---|
-| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure (5.2 minutes with the set-up on a clean clone of 5a0f3dd with an empty HOME) |
+| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure and which blocks come from their extraction and which from their schematics (5.2 minutes with the set-up on a clean clone of 5a0f3dd with an empty HOME). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
 | `make datasheet` | Writes `doc/datasheet.md`, the results table and the run times in this file and `doc/clock_tt.png` from one whole sign-off run (`RUN`, default `build/signoff/lubtick`, named by `NAME`) and the drawn core's run beside it (`DRAWN`, default `build/signoff/osc_core`). It fails, and writes nothing, when a report item, figure, log or raw file is missing |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
+| `make supply-paths` | Runs the supply bench at tt (or `SUPPLY_PATHS_CORNER`) on the whole macro and then with the VDD wave on one block at a time and the rest on a quiet 3.0 V, outside CI, and writes the period deviation and the VCOMP, VCS and VREG excursions of each to `doc/supply_paths_tt.md` |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there ptat_us misses its bar (16.19 to 16.72 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending`, and i_ptat's ratio to 1/Rp between the rppd corners reads 0.58% at fast, 125 C, against the 0.3% that the project's row holds at slow |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
@@ -250,8 +251,9 @@ takes about 10 minutes and is built only on request.
 
 | Bench | What it shows |
 |---|---|
-| clock | The whole macro: power-down current, one wake-up, settled clock, PD rising 10 ns into a high phase |
+| clock | The whole macro: one wake-up, settled clock, PD rising 10 ns into a high phase. At 125 C and 3.6 V it also holds PD high for 13 us before the wake and runs 11 us after PD rises, for the settled power-down current |
 | pulses | Three runs at each corner (case 1 to 3), each a power-up wake and then one case: a PD pulse of 10 ns or of 20 ns in a high phase, or a 1 us power-down of the running macro, each followed by a fresh count, and PD rising in a low phase at the end. Violations over each run, the counted cycles and READY time of each wake (case 0 runs every case in one run, and the pulse-width sweep runs case 2 at each width) |
+| supply | The whole macro from its operating point at VDD = 3.0 V with PD low: after READY, VDD steps to 3.3, 3.6 and 3.3 V with 1 us edges, then carries 60 mV peak to peak at 200 kHz for one period and at 5 MHz for five. The largest CLK period deviation from the settled period and the invariant breaches (`make supply-paths` runs it with the VDD wave on one block at a time) |
 | spread | The settled oscillator frequency of one mismatch sample: the macro starts from its operating point with stage 1 of the ring held at VREG, as the start switch holds it, and the last 16 of 24 periods are measured |
 | loops | Regulator, TPC and replica loop gains, each loop broken where both sides keep their load (double injection), from a two-pass operating point with the ring balanced |
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart |

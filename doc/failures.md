@@ -14,6 +14,8 @@ The figures in this group come from the startup and regulator loop benches at th
 - The regulator's output impedance peaked at 1.3 kOhm near 15 MHz at 20 uA of load, because the gate pole was too low. Fixed with a 20:1 pass ratio and a 20/0.45 um pass device.
 - Power-down current was 23 uA, from a slowly moving detector node into an inverter. Fixed with 4 um channels in that inverter and in the POR ramp inverter.
 - ngspice stopped with "timestep too small" at PD and start-up edges. Stacks of four pull-up devices, whose midpoints swung to -3.4 V, were removed and two fast stages were added after the detector. One case still fails: the startup bench at fast_highrc with the 100 us ramp, just after PD falls. Its cause is not found, and it is listed in `signoff/pending`.
+- d2s's bias sink had a cascode (XMOC4) whose drain, IB_D2S, sits one lv PMOS diode below VREG: at ff, 125 C, 3.6 V it had 27 mV across it against a saturation voltage of 197 mV, and the comments claimed headroom that was not there. The copy held only because the lower device stayed saturated. d2s now takes its current from XMO4 alone. At ff, 125 C, 3.6 V (the loops bench's operating point with the bias cell and d2s's input diode) IB_D2S sits at 0.564 V against XMO4's saturation voltage of 0.179 V, and XMO4 carries 3.051 uA against 3.063 uA in the cascoded sink of the regulator.
+- The clock bench read the power-down current from 2.0 to 2.9 us, just after the VDD ramp. At fast, 125 C, 3.6 V that current was still falling (2.26, 1.33 and 0.92 uA in successive 0.3 us slices) while the settled current is near 20 nA, so pd_ua reported a transient. At 125 C and 3.6 V the bench now holds PD high until 13 us and runs on for 11 us after PD rises, and pd_ua is the larger of the two settled currents, each averaged from 10 us after its event. The other clock runs skip both windows and print no pd_ua.
 
 ## Compensated oscillator (tpc, ptat, replica_amp, osc_core)
 
@@ -53,6 +55,9 @@ The figures in this group come from the core, replica and loop benches at tt unl
 - The compensation was fitted to the locked corners alone, which held only tt, ss and ff MOS. The clock bench at sf with low R and C, -40 C, 3.0 V ran at +6.38% against typical, where the locked corners gave 4.09%. sf_lowrc now replaces fast_highrc in the locked corners, and the refit (entries above) was judged on the core bench at every MOS corner with typical, low and high R and C from -40 to 125 C (`make compensation`, 150 runs): the largest error over that map is +4.56% at fs_lowrc, 125 C, and sf_lowrc stays within +0.57 to +3.05%.
 - The loops bench stretched tpc's 10 kOhm input resistor to break the TPC loop, so the divider tap drove neither the resistor nor OPA2's input gate. The loop is now broken between a copy of the resistor and OPA2's input with a double injection (a series voltage and a shunt current source, combined after Middlebrook), so both sides keep their real load, and every amplifier takes its current from the bias cell. At that break every run's operating point failed: Newton, gmin stepping and source stepping all gave up, and ngspice took the end of a transient as the point, with the ring caught mid-swing (o1p and o1n up to 0.23 V apart), so each loop was linearised off balance: at tt, -40 C, 3.0 V the replica loop read 65.8 degrees against 69.9 at the balanced point, and the TPC loop 53.7 against 53.7. Fixed nodesets taken at one corner were not robust: 37 of them converged at all 20 points of the rows, yet renaming two of the same nets (a capacitor's inner node for the node it sits on) broke two points. The bench now finds the point in two passes: a first at reltol 1e-3, which still ends in ngspice's transient fallback (the sign-off's note on the loops bench is about this pass), and whose node voltages (each ring pair at its mean) become the nodesets of the sign-off pass. That pass runs with the fallback turned off (`optran` with a step of 0), so its point and each AC run's point must converge from the seeds or the run stops with an error; it converges directly at all 20 points (tt, slow, fast, slow_lowrc and sf_lowrc at -40 and 125 C, 3.0 and 3.6 V). A run also prints no figure if the ring's pairs differ by 1 mV or more, and a loops run takes about 3 s instead of 50. With ptat's pair written as one device a side (an entry below), the first pass's fallback stopped with "timestep too small" at sf_lowrc, -40 C, 3.0 V; holding the ring with por_n low in the first pass, or ramping the supplies in the fallback's transient, then made the first or the second pass fail at one to four of the -40 C, 3.0 V points instead, so neither was kept, and the first pass stays fragile against changes of the netlist.
 - On the loaded break the TPC loop had 50.5 to 59.6 degrees (loops bench at the five locked corners), 50.5 at slow_lowrc, -40 C, 3.0 V, where the low Miller capacitance puts the crossing at 312 kHz. There, 15 degrees of excess phase at the crossing came from the tap's pole (the divider's 100 kOhm on OPA2's input gate) and 24 degrees from OPA2's output stage. A 1 pF cap_cmim across Rl puts a zero at about 0.7 MHz: 61.6 degrees at that point and 61.6 to 70.8 over the locked corners; 0.5 pF gave 56.2 and 2 pF 68.2 at the worst point, with the crossing 8% higher. The planted fault on OPA2's Miller capacitor (0.2 pF for 2 pF) still takes the margin to 18 to 25 degrees.
+
+- VDD stepped from 3.0 to 3.3, 3.6 and 3.3 V with 1 us edges moved the CLK period by up to 8.07% at tt (supply bench, `signoff sim signoff/lubtick.toml supply --corner tt`, on the netlist of 1172871 with d2s's sink changed). The deviation followed the slope of VDD, not its level: VCOMP fell 18 mV on each rising edge (0.3 V/us) and rose 22 mV on the falling one. The same run with the VDD wave on one block at a time and the rest on a quiet 3.0 V (`make supply-paths`) gave 7.74% for tpc, 0.76% for replica_amp and 0.30% or less for each other block. OPA2's input pair sat in an n-well on VDD, and each 450 um2 gate's capacitance to the well fed the ramp into the divider tap and the sensor node, where 17 nA or 5 mV is 2% of frequency. The pairs of OPA2 and OPA1 now sit in wells tied to their tails: 0.61% at tt and 0.55 to 0.61% at slow and fast (`signoff sim signoff/lubtick.toml supply --corner slow,fast`), with the TPC margin at 59.7 to 72.7 degrees (loops bench, five locked corners).
+- With the wells on the tails, the wake at tt took 1.5 us longer (READY 19.51 us against 18.04 us on the netlist of 1172871, clock bench at tt): VCS sat at 0.09 V when por_n rose, and the ring's first edge came 2 us later. OPA2's tail rises with VREG during the wake, and the pair's gate capacitance, now to a well that rides on the tail, carried vtp above VREG before the sensor had its current, so OPA2 held VCOMP at VREG, as in the entry above on READY at 27.1 us. vtp is now also held at VSS until PTAT_GOOD rises (tpc gains that port): READY 18.07 us at tt and 21.48 us at slow, -40 C, 3.6 V, where it was 21.62 us before the wells were moved.
 
 ## Clock path and wake logic (d2s, out_drv, wake logic)
 
