@@ -57,13 +57,14 @@ supply-paths: setup layout
 	$(PYTHON) scripts/supply_paths.py --corner $(SUPPLY_PATHS_CORNER) --out doc/supply_paths_$(SUPPLY_PATHS_CORNER).md
 
 # MAIN JOB
-# The whole macro at typical, with every figure that the clock bench prints. signoff names a block's
-# netlist NAME.schematic.spice when it simulates the schematic and NAME.spice when it simulates the
-# extraction, so the netlists folder tells which blocks come from a layout.
+# The whole macro at typical, with every figure that the clock bench prints, the settled power-down
+# current included (pd_settle=1). signoff names a block's netlist NAME.schematic.spice when it simulates
+# the schematic and NAME.spice when it simulates the extraction, so the netlists folder tells which
+# blocks come from a layout.
 MACRO_RUN := build/macro
 
 macro: setup layout
-	signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 --out $(MACRO_RUN)
+	signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3 --at pd_settle=1 --out $(MACRO_RUN)
 	@cd $(MACRO_RUN)/netlists && \
 	extracted=$$(ls *.spice | grep -v '\.schematic\.spice$$' | sed 's/\.spice$$//' | tr '\n' ' '); \
 	schematic=$$(ls *.schematic.spice | sed 's/\.schematic\.spice$$//' | tr '\n' ' '); \

@@ -9,6 +9,7 @@ Vdd vdd 0 pwl(0 {supply_start * vdd} 2u {vdd})
 
 .param tpd=3u
 .param tpd_settled=13u
+.param pd_settle=0
 
 * PD STIMULUS
 * PD is high until tpd. A ripple counter of CLK rises, cleared while READY is low, arms the sequencer
@@ -33,11 +34,11 @@ Aclosed pulse clk_n NULL NULL closed closed_n seq_flop
 Afinish closed finish seq_delay200
 
 * POWER-DOWN WINDOWS
-* At 125 C and 3.6 V, where the power-down row reads, PD stays high until tpd_settled and the run goes on
-* for 11 us after PD rises, so that each current is settled 10 us after its event. Other runs skip the
-* windows, which cost about 0.5 CPU minutes per 10 us.
+* At 125 C and 3.6 V, where the power-down row reads, and wherever pd_settle=1, PD stays high until
+* tpd_settled and the run goes on for 11 us after PD rises, so that each current is settled 10 us after
+* its event. Other runs skip the windows, which cost about 0.5 CPU minutes per 10 us.
 Vfirst_settled first_settled 0 pwl(0 1.2 {tpd_settled} 1.2 {tpd_settled + 1n} 0)
-Bsettle settle 0 V = (temper > 100 && {vdd} > 3.5) ? 1.2 : 0
+Bsettle settle 0 V = ((temper > 100 && {vdd} > 3.5) || {pd_settle} > 0.5) ? 1.2 : 0
 Afirst_kept [first_long settle_d] first_kept seq_and
 Afirst [first_short first_kept] first_d seq_or
 Afinish_settled closed finish_settled seq_delay11000
