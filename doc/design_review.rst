@@ -383,3 +383,16 @@ every millivolt at vcomp is booked through S.
        kOhm, and 320 um strips for Rg and Rb), and Rp is 4 units in tpc, with a port RP in ptat.
      - The netlists, the ptat row of E2 and the compensation table. The drawing of tpc and ptat
        with their well islands and LVS is a later piece of work and was not run here.
+   * - E5
+     - Settled power-down windows in all 21 clock runs, a supply bench that wakes at slow and
+       fast and three drawn blocks' checks would take CI from 22 to 28 minutes to 32 to 36, and
+       the plan's CPU table booked the pulses and gate runs at 1 minute.
+     - medium
+     - The power-down windows are taken only at 125 C and 3.6 V and in the main job, and the
+       supply bench runs from the operating point. The clock, spread, supply and pulses benches
+       integrate by trapezoid at trtol 7, which took 30% off a clock run and moved its
+       frequency by 0.01% against a finer run (``doc/failures.md``). ``make datasheet`` writes the
+       CPU table from each run's logs.
+     - The run-time table in the README from the CI run of 8068efd (24.4 minutes on 8 cores,
+       runs adding up to 161 minutes). The drawn compensation core's checks come with its
+       drawing and are not in this budget yet.

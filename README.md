@@ -47,31 +47,34 @@ run, for example `make datasheet RUN=build/signoff/lubtick NAME="the CI run of a
 run beside it (`build/signoff/osc_core`). The limits are read from the configuration.
 
 <!-- results: written by make datasheet (scripts/datasheet.py) -->
-Figures of the CI run of 0534263 (`.ci/run` on a clean clone, `signoff run signoff/lubtick.toml`), which ended
-in SIGNOFF OPEN. The drawn cells (osc_core) are simulated from their extraction, and every other block from its
-schematic with estimated wire loads. Typical is tt, 3.3 V, 27 C, and the worst is taken over the corners tt,
-slow, fast, slow_lowrc and sf_lowrc at 3.0 and 3.6 V, -40 and 125 C. The whole sign-off table, the pins and
-the figures at each corner are in `doc/datasheet.md`.
+Figures of the CI run of 8068efd, which ended in SIGNOFF OPEN.
+The drawn cells (osc_core) are simulated from their extraction, and every other block from its
+schematic with estimated wire loads. Typical is tt, 3.3 V, 27 C, and the worst is taken
+over the corners tt, slow, fast, slow_lowrc and sf_lowrc
+at 3.0 and 3.6 V, -40 and 125 C.
+The whole sign-off table, the pins and the figures at each corner are in `doc/datasheet.md`.
 
 | Figure | Limit | Typical | Worst | Met |
 |---|---|---|---|---|
-| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | 7.921 MHz | - | met |
-| Untrimmed error over corners | within 7% | - | 3.73% | met |
-| Error at the worst interior point of the compensation table, sf_lowrc, -20 C (project goal) | within 7% | - | 3.14% | met |
-| Frequency sigma/mean under mismatch (30 samples at tt) | at most 1.5% | 1.21% | - | met |
-| Duty cycle | 45 to 55% | 50.43% | 50.32 to 50.91% | met |
-| PD falling to READY | at most 25 us | 18.04 us | 21.62 us (slow temp=-40 vdd=3.6) | met |
-| Period error after READY | at most 2% | 0.2438% | 0.5707% (tt temp=125 vdd=3.0) | met |
+| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | 7.926 MHz | - | met |
+| Untrimmed error over corners | at most 7% | - | 3.85% | met |
+| Error at the worst interior point of the compensation table, sf_lowrc, -20 C (project goal) | at most 7% | - | 3.12% | met |
+| Frequency sigma/mean under mismatch (30 samples at tt) | at most 1.5% | 1.12% | - | met |
+| Duty cycle | 45 to 55% | 50.42% | 50.3 to 50.93% | met |
+| PD falling to READY | at most 25 us | 18.07 us | 21.56 us (slow temp=-40 vdd=3.6) | met |
+| Period error after READY | at most 2% | 0.2528% | 0.5916% (tt temp=125 vdd=3.0) | met |
 | CLK and READY invariant breaches | 0 | 0 | 0 (tt temp=-40 vdd=3.0) | met |
 | Regulator phase margin | at least 45 deg | - | 73.66 deg (slow temp=-40 vdd=3.0) | met |
-| TPC loop phase margin | at least 45 deg | - | 61.58 deg (slow_lowrc temp=-40 vdd=3.0) | met |
-| Replica loop phase margin | at least 45 deg | - | 69.92 deg (fast temp=-40 vdd=3.0) | met |
-| Frequency change per change of VBG at tt (project row) | at most 0.5 %/% | - | 0.004731 %/% (tt) | met |
-| i_ptat against 1/Rp between the rppd corners at ss (project row) | within 0.3% | - | 0.2485% (slow rp_check=1 temp=-40) | met |
-| Active VDD current at tt | at most 0.45 mA | 0.190 mA | - | met |
-| Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | 1.43 uA | met |
-| Real-number model against transistors, frequency | within 1% | 0.0689% | 0.0872% (sf_lowrc) | met |
-| Wake logic: bench failures around the model, unknowns after reset | 0 | - | 0, 0 | met, met |
+| TPC loop phase margin | at least 45 deg | - | 59.72 deg (slow_lowrc temp=-40 vdd=3.6) | met |
+| Replica loop phase margin | at least 45 deg | - | 69.65 deg (sf_lowrc temp=-40 vdd=3.6) | met |
+| Frequency change per change of VBG at tt, 3.3 V, 27 C (project row) | at most 0.5 %/% | - | 0.004014 %/% (tt) | met |
+| i_ptat against 1/Rp between the rppd corners at ss (project row) | at most 0.3% | - | 0.2485% (slow rp_check=1 temp=-40) | met |
+| Period deviation while VDD steps and ripples (project row) | at most 2% | - | 0.6145% (slow) | met |
+| CLK and READY invariant breaches while VDD steps and ripples (project row) | 0 | - | 0 (tt) | met |
+| Active VDD current at tt, 3.3 V, 27 C | at most 0.45 mA | 0.191 mA | - | met |
+| Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | 0.02 uA | met |
+| Real-number model against transistors, frequency | at most 1% | 0.0693% | 0.0874% (sf_lowrc) | met |
+| Wake logic: bench failures around the model, unknowns after reset | 0, 0 | - | 0, 0 | met, met |
 | Wake logic flow: routing violations, setup and hold slack at slow and fast (5% derate) | 0, at least 0 ns | - | 0, setup 1.827 and 1.816 ns, hold 0.375 and 0.129 ns | met |
 <!-- end of results -->
 
@@ -226,7 +229,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 | Command | What it does |
 |---|---|
-| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure and which blocks come from their extraction and which from their schematics (5.2 minutes with the set-up on a clean clone of 5a0f3dd with an empty HOME). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
+| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure and which blocks come from their extraction and which from their schematics (its clock run took 5.2 minutes beside the check in the CI run of 8068efd). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
 | `make datasheet` | Writes `doc/datasheet.md`, the results table and the run times in this file and `doc/clock_tt.png` from one whole sign-off run (`RUN`, default `build/signoff/lubtick`, named by `NAME`) and the drawn core's run beside it (`DRAWN`, default `build/signoff/osc_core`). It fails, and writes nothing, when a report item, figure, log or raw file is missing |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
@@ -271,19 +274,40 @@ Each bench runs alone with `signoff sim signoff/lubtick.toml BENCH`, at the corn
 given with `--corner`.
 
 <!-- run times: written by make datasheet (scripts/datasheet.py) -->
-Run times of the CI run of 0534263 (`.ci/run` on a clean clone, 36.1 minutes on 8 cores): the specification
-check took 1980 s and its planted faults 130 s, and the runs of the specification check add up to about 255
-minutes. A clock run took 5 to 8 minutes and a pulses run 6.8 to 10.1 minutes side by side, and a model run
-106 to 125 CPU seconds. The pulses bench's run at slow with the 1 us power-down ended the specification check.
+Run times of the CI run of 8068efd, each from the run's command line to the last of its logs.
+
+| Bench | Runs | Shortest (min) | Longest (min) | Total (min) |
+|---|---|---|---|---|
+| startup | 10 | 0.3 | 0.6 | 4.3 |
+| ptat | 12 | 0.2 | 0.3 | 3.1 |
+| bandgap | 1 | 1.1 | 1.1 | 1.1 |
+| replica | 1 | 0.5 | 0.5 | 0.5 |
+| loops | 20 | 0.1 | 0.1 | 1.2 |
+| logic | 1 | 0.1 | 0.1 | 0.1 |
+| gate | 2 | 1.9 | 2.0 | 3.9 |
+| model | 5 | 1.2 | 1.4 | 6.7 |
+| clock | 23 | 2.7 | 5.0 | 80.3 |
+| pulses | 6 | 3.8 | 5.8 | 27.3 |
+| supply | 3 | 5.0 | 5.4 | 15.6 |
+| spread | 30 | 0.5 | 0.6 | 16.0 |
+| flow | 1 | 1.0 | 1.0 | 1.0 |
+| all benches | 115 | 0.1 | 5.8 | 161.1 |
+
+| Check | Status | Wall time (min) |
+|---|---|---|
+| spec | open | 21.6 |
+| goals | pass | 0.0 |
+| faults | pass | 1.5 |
 <!-- end of run times -->
 
-CI aims at 30 minutes on 8 cores. When the runs of the specification check add up to more than 240 minutes,
-no order of the benches brings the check under that aim. The clock run at tt took 4.85 CPU
-minutes alone on the machine of the 24.0 minute run of a6e58dc, and this machine runs the netlist of that
-commit about 15% slower even alone (see `doc/failures.md`). The sign-off hands out the benches in the order in
-which the rows name them, the locked rows first, so the project's long rows (pulses, the compensation table's
-interior point, ring_start and the gate bench) come first among the project's rows. The CPU budget of the
-sign-off, which the next piece of work takes up (review finding E5), is open.
+CI aims at 30 minutes on 8 cores. The clock, spread, supply and pulses benches integrate by trapezoid at trtol 7
+with a 1 ns step limit, which took about 30% off each run (see `doc/failures.md`). The settled power-down windows
+run only at 125 C and 3.6 V, where the power-down row reads them, and in the main job, and the supply bench
+starts from the operating point. `.ci/run` on a clean clone of 8068efd took 24.4 minutes with the main job beside
+the check, and the tables above are from that run. The sign-off hands out the benches in the order in which the
+rows name them, the locked rows first, so the project's long rows (pulses, the compensation table's interior
+point, the supply bench, ring_start and the gate bench) come first among the project's rows, and the pulses
+and supply runs end the specification check.
 
 ## Repository
 

@@ -106,6 +106,9 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - The first loops bench with the two-pass operating point printed no figure: its measures read the plots `ac1`, `ac3`, `ac5` and `ac7` by name, and after the first pass and `reset` ngspice named the first AC plot `ac2`. Each series run now keeps its plot's name (`set tv_plot = $curplot`) and the measures read `{$tv_plot}.tv`.
 - `make compensation` printed the worst point of the map as fs_lowrc at -20 C while `doc/compensation.md` gave 125 C: the loop over the locked corners reused the name of the worst point's temperature. The loop has a name of its own; the file was right.
 - `.ci/run` on a clean clone of d912cea took 37.2 minutes (the macro's specification check 2083 s, 255 minutes of runs side by side on 8 cores, 97% of the cores busy), against the 30 minute aim. This machine runs the earlier netlist's spread sample in 62 CPU s against the 54 s recorded before, and the clock runs took 5 to 8 minutes each under full load against 4.9 minutes alone before. ptat's pair written as 33 instances of one unit each made a lone spread sample 19% slower than with the earlier ptat (73.7 against 62.4 CPU s; collapsing tpc's resistor strings saved only 2%). Each side of the pair was then written as one device of its units' fingers (same i_ptat, and the same mismatch in the kit's model, whose threshold sigma scales with a side's whole gate area): a lone sample took 63 s, but the CI run of c616e20 still took 35.9 minutes with the same 255 minutes of runs, and the loops bench's first pass failed there with "timestep too small" at sf_lowrc, -40 C, 3.0 V. That change was taken back. Listing the project's long rows first (pulses, the interior point, ring_start, the gate bench) is kept. The CPU budget of the sign-off (review finding E5) stays open for the next piece of work.
+- The supply bench's first run counted 63 clk_osc cycles to READY and reported a violation (supply bench at tt). The run starts from the operating point with clk_osc high, and the co-simulated logic, whose inputs start low, counts that first point as an edge. The measurement now counts it too, and a test holds it.
+- `.ci/run` on a clean clone of 28990ba failed in the main job: `signoff sim` at tt judges every row of the clock bench at that point, pd_current among them, and the clock run at tt no longer printed pd_ua, because the settled power-down windows are taken only at 125 C and 3.6 V. The main job now sets pd_settle=1, so its run takes both windows and prints pd_ua (6.6 nA at tt) and the transient after PD rises.
+- The runs of the specification check added up to about 255 minutes before the supply bench, the power-down windows and the main job were added (CI run of 0534263). ngspice spends 84% of a clock run in device evaluation (207 of 247 s at tt alone, netlist of 1172871) at 3.1 Newton iterations a time point, and the 1 ns step limit keeps about 1000 points a microsecond while the ring is off. On that run, against a finer run (trtol 1, 0.5 ns limit, 7.9229 MHz): gear at trtol 3, as the benches were, gave 7.9209 MHz in 151k iterations; gear at trtol 7, 7.9158 MHz in 127k; trapezoidal integration at trtol 7, 7.9224 MHz in 106k; gear with reltol 3e-4 at trtol 7, 7.9140 MHz in 103k; a 2 ns limit moved the frequency by +0.16% and a 10 ns limit by +0.08 to +0.18%; reltol 1e-3 left READY low; KLU saved 4%. The clock, spread, supply and pulses benches now integrate by trapezoid at trtol 7, and the header keeps gear for the other benches. On the current netlist that moved the clock bench by +0.02% at tt in 30% less time, left the counts and violations of the pulses bench at slow, case 3 as they were with READY 0.4% later, and moved the supply bench's deviation from 0.614 to 0.606% at tt. The runs of the specification check now add up to 161 minutes and `.ci/run` took 24.4 minutes (CI run of 8068efd).
 
 ## Wake logic flow
 
