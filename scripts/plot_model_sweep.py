@@ -2,7 +2,9 @@
 """Frequency against temperature at tt, slow and fast, from the model's 1 K sweep (doc/model_sweep.csv)."""
 import argparse
 import csv
+import tomllib
 from collections import defaultdict
+from pathlib import Path
 
 import matplotlib
 
@@ -11,6 +13,7 @@ import matplotlib.pyplot as plt
 
 CORNERS = [("tt", "tt, 3.3 V"), ("slow", "ss, 3.0 V"), ("fast", "ff, 3.6 V")]
 POINTS = 166  # -40 to 125 C in 1 K steps
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lubtick.limits.toml"
 
 
 def read_sweep(path):
@@ -22,6 +25,15 @@ def read_sweep(path):
         if len(sweep[corner]) != POINTS:
             raise SystemExit(f"{path}: {len(sweep[corner])} points at {corner}, not {POINTS}")
     return sweep
+
+
+def stretch_window():
+    """The lowest and highest frequency of the stretch rows freq_min and freq_max."""
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    try:
+        return rows["freq_min"]["min"], rows["freq_max"]["max"]
+    except KeyError as missing:
+        raise SystemExit(f"{LIMITS}: no {missing} in the frequency rows") from None
 
 
 def main():
@@ -36,7 +48,7 @@ def main():
     for corner, label in CORNERS:
         temps, freqs = zip(*sorted(sweep[corner]))
         axes.plot(temps, freqs, label=label)
-    for limit in (7.68, 8.32):
+    for limit in stretch_window():
         axes.axhline(limit, color="grey", linestyle=":", linewidth=1)
     axes.axhline(8.0, color="grey", linewidth=0.5)
     axes.set_xlim(-40, 125)
