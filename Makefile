@@ -50,11 +50,11 @@ crossings: setup
 
 # SUPPLY PATHS
 # The supply bench with the VDD wave on one block at a time and the rest on a quiet 3.0 V, outside CI
-# (eight runs of about 5 CPU minutes), into doc/supply_paths.md.
+# (eight runs of about 5 CPU minutes), into doc/supply_paths_CORNER.md.
 SUPPLY_PATHS_CORNER ?= tt
 
 supply-paths: setup layout
-	$(PYTHON) scripts/supply_paths.py --corner $(SUPPLY_PATHS_CORNER) --out doc/supply_paths_$(SUPPLY_PATHS_CORNER).md
+	$(PYTHON) scripts/supply_paths.py --corner $(SUPPLY_PATHS_CORNER)
 
 # MAIN JOB
 # The whole macro at typical, with every figure that the clock bench prints, the settled power-down

@@ -34,9 +34,10 @@ Aclosed pulse clk_n NULL NULL closed closed_n seq_flop
 Afinish closed finish seq_delay200
 
 * POWER-DOWN WINDOWS
-* At 125 C and 3.6 V, where the power-down row reads, and wherever pd_settle=1, PD stays high until
-* tpd_settled and the run goes on for 11 us after PD rises, so that each current is settled 10 us after
-* its event. Other runs skip the windows, which cost about 0.5 CPU minutes per 10 us.
+* At 125 C and 3.6 V, and wherever pd_settle=1, PD stays high until tpd_settled and the run goes on for
+* 11 us after PD rises, so that each current is settled 10 us after its event. The deck cannot tell the
+* process corner, so every corner's run at 125 C and 3.6 V takes the windows, the power-down row's run at
+* fast among them. Other runs skip them, which saves about 0.5 CPU minutes per 10 us.
 Vfirst_settled first_settled 0 pwl(0 1.2 {tpd_settled} 1.2 {tpd_settled + 1n} 0)
 Bsettle settle 0 V = ((temper > 100 && {vdd} > 3.5) || {pd_settle} > 0.5) ? 1.2 : 0
 Afirst_kept [first_long settle_d] first_kept seq_and

@@ -183,8 +183,8 @@ every millivolt at vcomp is booked through S.
      - A start-up injector runs until ptat_good, and ptat_good joins VREG-good in starting the
        por_n delay.
      - Row ``ptat_startup`` (bench ``startup``, both ramps and the restart). It is missed at
-       14.3 to 17.5 us after four recorded attempts (16.72 us at worst after the pair's refit, CI run of
-       0534263) and stays in ``signoff/pending``: the gate on
+       14.3 to 17.5 us after four recorded attempts (16.73 us at worst after the pair's refit, CI run of
+       8068efd) and stays in ``signoff/pending``: the gate on
        the mirror's diode node, which sets the settling, is what IPTAT and IGATE need for matching.
        The locked ``ready_time`` and ``ready_accuracy`` rows judge READY itself at every corner.
    * - F1
@@ -291,8 +291,8 @@ every millivolt at vcomp is booked through S.
        balance (``doc/failures.md``). A 1 pF cap_cmim across Rl adds a zero near 0.7 MHz, so the
        Miller capacitor and the wake stay as they were.
      - The locked ``tpc_margin``, ``replica_margin`` and ``regulator_margin`` rows on that bench
-       at the five locked corners (61.6 to 70.7, 69.9 to 70.7 and 73.7 to 81.1 degrees in the CI
-       run of 0534263), the locked ``ready_accuracy`` and ``ready_time`` rows (bench
+       at the five locked corners (59.7 to 72.7, 69.6 to 71.0 and 73.7 to 81.1 degrees in the CI
+       run of 8068efd), the locked ``ready_accuracy`` and ``ready_time`` rows (bench
        ``clock``), and the planted fault on OPA2's Miller capacitor. The supply bench's rows
        (D7).
    * - D3
@@ -303,14 +303,14 @@ every millivolt at vcomp is booked through S.
        bench at every MOS corner with typical, low and high R and C from -40 to 125 C (150 runs)
        and the fit is judged over that map. Its worst interior point of a locked corner is a
        project goal on the clock bench.
-     - The locked error goal at sf_lowrc (3.73% over the locked corners in the CI run of 0534263),
+     - The locked error goal at sf_lowrc (3.85% over the locked corners in the CI run of 8068efd),
        the compensation table (largest error +4.56% at fs_lowrc, 125 C), and the project's
-       ``freq_interior`` row at sf_lowrc, -20 C with the ``freq_interior_error_pct`` goal (3.14%).
+       ``freq_interior`` row at sf_lowrc, -20 C with the ``freq_interior_error_pct`` goal (3.12%).
    * - D4
      - The frequency moved by -1.04% per 1% of VBG, mostly through the D term.
      - medium
-     - With the new divider the VREG terms of dV nearly cancel (E1): 0.005% per 1% of VBG at tt
-       (bandgap bench in the CI run of 0534263).
+     - With the new divider the VREG terms of dV nearly cancel (E1): 0.004% per 1% of VBG at tt
+       (bandgap bench in the CI run of 8068efd).
      - Row ``vbg_sensitivity`` (bench ``bandgap``, VREG at 1.188 and 1.212 V in the closed loop
        of the core bench, at most 0.5), and its line in the datasheet.
    * - D5

@@ -1,24 +1,33 @@
 #!/usr/bin/env python3
-"""The supply bench with the VDD wave on one block at a time, outside CI, written to doc/supply_paths.md.
+"""The supply bench with the VDD wave on one block at a time, outside CI, written to doc/supply_paths_CORNER.md.
 
 The supply bench runs once through signoff at the chosen corner, and its deck is then copied once for
 each block on VDD. In each copy that block's VDD pin is rewired to the bench's stepped supply, and every
-other block stays on a quiet 3.0 V. The measurement is the supply bench's own.
+other block stays on a quiet 3.0 V. Each copy is measured by the supply bench's own post command from
+signoff/lubtick.toml.
 """
 import argparse
+import os
 import re
 import shutil
 import subprocess
-import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 POLLS = 600
 FIGURES = ["deviation_pct", "violations", "vcomp_excursion_mv", "vcs_excursion_mv", "vreg_excursion_mv"]
-POST = [sys.executable, "-m", "lubtick.measure", "supply", "supply.raw",
-        "--trace", "v(xdut.vcomp)", "--trace", "v(xdut.vcs)", "--trace", "v(xdut.vreg)"]
+
+
+def post_command():
+    """The supply bench's post command, as the configuration gives it."""
+    config = tomllib.loads((ROOT / "signoff" / "lubtick.toml").read_text())
+    found = [bench["post"] for bench in config.get("bench", []) if bench["name"] == "supply" and "post" in bench]
+    if not found:
+        raise SystemExit("signoff/lubtick.toml has no supply bench with a post command")
+    return found[0]
 
 
 def top_instances(deck):
@@ -42,10 +51,11 @@ def variant(deck, instance):
     return f"{head}.subckt lubtick VDD VSS VBG PD CLK READY VDD_STEP{body}.ends lubtick{tail}"
 
 
-def run(folder):
+def run(folder, post_line):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    post = subprocess.run(POST, cwd=folder, capture_output=True, text=True, env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
+    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post_line], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
     (folder / "post.log").write_text(post.stdout + post.stderr)
     values = dict(re.findall(r"^(\w+) = (\S+)$", post.stdout, re.MULTILINE))
     error = "" if post.returncode == 0 else (post.stderr.strip().splitlines() or ["no output"])[-1]
@@ -57,7 +67,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--work", default="build/supply_paths")
-    parser.add_argument("--out", default="doc/supply_paths.md")
+    parser.add_argument("--out", help="default doc/supply_paths_CORNER.md")
     args = parser.parse_args()
 
     work = ROOT / args.work
@@ -83,7 +93,8 @@ def main():
         (folder / "run.sp").write_text(variant(deck, instance))
         folders[instance] = folder
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(folders, pool.map(run, folders.values())))
+        post_line = post_command()
+        results = dict(zip(folders, pool.map(lambda folder: run(folder, post_line), folders.values())))
     if whole_run.wait() != 0:
         raise SystemExit("the supply bench failed with every block on the stepped supply")
     whole = dict(re.findall(r"^(\w+) = (\S+)$", (template / "post.log").read_text(), re.MULTILINE))
@@ -103,7 +114,8 @@ def main():
     ]
     for name, (values, error) in results.items():
         lines.append(f"| {name} | " + " | ".join(values.get(figure, "") for figure in FIGURES) + f" | {error} |")
-    (ROOT / args.out).write_text("\n".join(lines) + "\n")
+    out = args.out or f"doc/supply_paths_{args.corner}.md"
+    (ROOT / out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 

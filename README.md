@@ -182,7 +182,7 @@ The items of that configuration's sign-off run (DRC, LVS, the extracted wiring, 
 planted fault on the track pitch) are in the drawn blocks and the planted faults of `doc/datasheet.md`. The
 layout rules that the kit's deck leaves out are measured by `make layout-rules`:
 
-| Check (`make layout-rules` in the CI run of 0534263) | Result |
+| Check (`make layout-rules` in the CI run of 8068efd) | Result |
 |---|---|
 | LU.b, largest distance of N+ from a substrate tie | 17.2 um, no violation |
 | Wide-metal spacing | no wide line, no violation |
