@@ -229,7 +229,7 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 | Command | What it does |
 |---|---|
-| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure and which blocks come from their extraction and which from their schematics (its clock run took 5.2 minutes beside the check in the CI run of 8068efd). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
+| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure and which blocks come from their extraction and which from their schematics (4.7 minutes with the set-up on a clean clone of 25fe9eb with an empty HOME, and 5.2 minutes for its clock run beside the check in the CI run of 8068efd). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
 | `make datasheet` | Writes `doc/datasheet.md`, the results table and the run times in this file and `doc/clock_tt.png` from one whole sign-off run (`RUN`, default `build/signoff/lubtick`, named by `NAME`) and the drawn core's run beside it (`DRAWN`, default `build/signoff/osc_core`). It fails, and writes nothing, when a report item, figure, log or raw file is missing |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
