@@ -103,23 +103,32 @@ logic-fits: $(VENV)/.done
 	$(PYTHON) scripts/model_records.py fits build/logic_fits --command "$(LOGIC_FITS_RUN)"
 
 # LAYOUT
-# osc_core from the kit's PCells, one KLayout run each, placed and wired by gdstk.
-layout: build/gds/osc_core.gds
+# Each drawn block from the kit's PCells, one script a block, placed and wired by gdstk.
+DRAWN_BLOCKS := osc_core ptat tpc replica_amp
 
-build/gds/osc_core.gds: layout/osc_core.py layout/pcell.py $(VENV)/.done
-	$(PYTHON) layout/osc_core.py
+layout: $(DRAWN_BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py $(VENV)/.done
+	$(PYTHON) layout/$*.py
 
 layout-plot: layout
-	$(PYTHON) scripts/plot_layout.py build/gds/osc_core.gds doc/osc_core_layout.png
+	for block in $(DRAWN_BLOCKS); do \
+		$(PYTHON) scripts/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # LAYOUT RULES
-# LU.b and the wide-metal spacing on the drawn core. A metal that the core does not use must be
-# left out of LAYOUT_METALS, because a listed layer with no shapes fails.
-LAYOUT_GDS := build/gds/osc_core.gds
-LAYOUT_METALS := Metal1 Metal2 Metal3 Metal4 Metal5
+# LU.b and the wide-metal spacing on every drawn block. A metal that a block does not use must be left
+# out of its list, because a listed layer with no shapes fails.
+METALS_osc_core := Metal1 Metal2 Metal3 Metal4 Metal5
+METALS_ptat := Metal1 Metal2 Metal3 Metal4
+METALS_tpc := Metal1 Metal2 Metal3 Metal4 Metal5
+METALS_replica_amp := Metal1 Metal2 Metal3 Metal4
 
 layout-rules: layout
-	$(PYTHON) scripts/layout_rules.py $(LAYOUT_GDS) osc_core --metals $(LAYOUT_METALS)
+	@status=0; \
+	$(foreach block,$(DRAWN_BLOCKS),echo "== $(block)"; \
+		$(PYTHON) scripts/layout_rules.py build/gds/$(block).gds $(block) --metals $(METALS_$(block)) || status=1;) \
+	exit $$status
 
 # WAKE LOGIC
 # The self-checking testbench and the reset test in Icarus, as the logic bench runs them.
@@ -153,20 +162,20 @@ check:
 
 # DATASHEET
 # doc/datasheet.md, the README's results and run times and doc/clock_tt.png from one whole sign-off run and
-# the drawn core's run beside it, as in make datasheet RUN=build/signoff/lubtick NAME="the CI run of abc1234".
+# the drawn blocks' runs beside it, as in make datasheet RUN=build/signoff/lubtick NAME="the CI run of abc1234".
 # The plot is drawn into build/ and copied only once the records are written, so that a run with a missing
 # input leaves the committed records as they were.
 .PHONY: datasheet
 
 RUN ?= build/signoff/lubtick
-DRAWN ?= $(dir $(patsubst %/,%,$(RUN)))osc_core
+DRAWN_RUNS ?= $(foreach block,$(DRAWN_BLOCKS),$(dir $(patsubst %/,%,$(RUN)))$(block))
 
 datasheet: $(VENV)/.done
 	@test -n "$(NAME)" || { echo 'make datasheet: name the run, as in NAME="the CI run of abc1234"'; exit 1; }
 	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN)"; exit 1; }
 	@mkdir -p build/datasheet
 	$(PYTHON) scripts/plot_clock.py $(RUN)/spec/clock/tt/clock.raw build/datasheet/clock_tt.png --name "$(NAME)"
-	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.md --name "$(NAME)" --drawn $(DRAWN) --readme README.md
+	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.md --name "$(NAME)" $(DRAWN_RUNS:%=--drawn %) --readme README.md
 	cp build/datasheet/clock_tt.png doc/clock_tt.png
 
 clean:

@@ -22,11 +22,11 @@ Rpor por_src por_n 1k
 * The idle forcing path (Vforce, Rforce) is kept so that the loop is exactly that of the core bench.
 Rpd pd_hv 0 10k
 Xptat vdd 0 vreg pd_hv iptat igate ptat_good rp ptat
-Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc_inp tpc_inp tpc
 Rsel vcomp vcomp_in 1
 Vforce vforce 0 0.45
 Rforce vforce vcomp_in 1e12
-Xrep vdd 0 vreg ib_rep vcomp_in vrep vcs vctrl replica_amp
+Xrep vdd 0 vreg ib_rep vcomp_in vrep vcs replica_amp
 Xosc vreg 0 vcs vctrl vrep outp outn por_n osc_core
 
 * D2S INPUT LOAD

@@ -2,15 +2,13 @@ Lubtick ring: the osc_core ring alone, with its tail and load biases from source
 .include ../cells/osc_core.spice
 
 * SUPPLY AND BIASES
-* VCS and VCTRL sit at the replica loop's average operating point at tt with vcomp at 0.433 V
-* (replica_amp and osc_core from the schematic, 8.06 MHz), each through 10 kOhm.
+* VCS sits at the replica loop's average operating point at tt with vcomp at 0.433 V (replica_amp and
+* osc_core from the schematic, 8.06 MHz), through 10 kOhm. The core's own copies set VCTRL from it.
 Vreg vreg_src 0 1.2
 Rreg vreg_src vreg 2
 Creg vreg 0 20p  ; regulator output capacitor
 Vcs vcs_src 0 0.800
 Rcs vcs_src vcs 10k
-Vctrl vctrl_src 0 0.433
-Rctrl vctrl_src vctrl 10k
 
 * RING START, as por_n releases it
 Vpor por_src 0 PWL(0 0 50n 0 51n 1.2)

@@ -18,8 +18,8 @@ xpd VDD VSS VREG PD CLK_EN IB_PD PD_HV PD_LV POR_N POR_HV PTAT_GOOD pd_ctrl
 xptat VDD VSS VREG PD_HV IPTAT IGATE PTAT_GOOD RP ptat
 
 * COMPENSATED OSCILLATOR
-xtpc VDD VSS VREG IB_TPC IPTAT IGATE VCOMP PD_HV RP PTAT_GOOD tpc
-xrep VDD VSS VREG IB_REP VCOMP VREP VCS VCTRL replica_amp
+xtpc VDD VSS VREG IB_TPC IPTAT IGATE VCOMP PD_HV RP PTAT_GOOD TPC_INP TPC_INP tpc
+xrep VDD VSS VREG IB_REP VCOMP VREP VCS replica_amp
 xosc VREG VSS VCS VCTRL VREP OUTP OUTN POR_N osc_core
 
 * CLOCK PATH
@@ -29,8 +29,8 @@ xwake CLK_OSC CLK_DLY PD_LV POR_N CLK_EN RDY wake_logic
 
 * WIRE ESTIMATES
 * About 0.2 fF/um on Metal2 to Metal3, for routes across a macro of about 250 um by 200 um. VCS, VCTRL
-* and VREP run along the drawn core's row, whose extraction holds more than their estimates did (240, 56
-* and 29 fF), so they have none here. OUTP, OUTN and POR_N keep theirs for the routes to d2s and pd_ctrl.
+* and VREP run along the drawn core's row, whose extraction holds more than their estimates did (297, 78
+* and 23 fF), so they have none here. OUTP, OUTN and POR_N keep theirs for the routes to d2s and pd_ctrl.
 Cwire_ib_reg IB_REG VSS 30f
 Cwire_ib_tpc IB_TPC VSS 40f
 Cwire_ib_rep IB_REP VSS 40f
@@ -47,5 +47,7 @@ Cwire_por_n POR_N VSS 20f
 Cwire_bgood BGOOD VSS 20f
 Cwire_iptat IPTAT VSS 40f
 Cwire_ptat_good PTAT_GOOD VSS 30f
+* tpc's TAPF and INP pins stand one track apart and are joined by a stub of about 2 um.
+Cwire_tpc_inp TPC_INP VSS 2f
 
 .ends lubtick

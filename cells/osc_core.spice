@@ -77,7 +77,7 @@ XMcd2p VSS d2p VSS VSS sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=
 XMcd2n VSS d2n VSS VSS sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; about 20 fF
 
 * REPLICA HALF-CELLS
-* One at each end of the row, both on VREP, so the pair averages a gradient along the ring.
+* One beside stage 1 and one beside stage 3, both on VREP, so the pair averages a gradient along the ring.
 XMrapd VREP VREP VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
 XMrapc VREP VCTRL VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
 XMria VREP VREG tra VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input held on by VREG
@@ -87,5 +87,19 @@ XMrbpd VREP VREP VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u
 XMrbpc VREP VCTRL VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
 XMrib VREP VREG trb VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input held on by VREG
 XMtrb trb VCS VSS VSS sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; tail, as stage 1
+
+* VCTRL COPIES
+* Each has both loads diode-connected and a ring tail's current, so VCTRL sits at the replica low level
+* and can never leave 0 to VREG. They fill the other half of each replica cell, so every replica half-cell
+* has a ring half-cell's neighbours, and the two average a gradient as the replica half-cells do.
+XMcapd VCTRL VCTRL VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
+XMcapc VCTRL VCTRL VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
+XMcai VCTRL VREG tca VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input held on by VREG
+XMtca tca VCS VSS VSS sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; tail, as stage 1
+
+XMcbpd VCTRL VCTRL VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
+XMcbpc VCTRL VCTRL VREG VREG sg13_lv_pmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; load, as the ring
+XMcbi VCTRL VREG tcb VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input held on by VREG
+XMtcb tcb VCS VSS VSS sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; tail, as stage 1
 
 .ends osc_core

@@ -1,4 +1,4 @@
-.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV RP PTAT_GOOD
+.subckt tpc VDD VSS VREG IB IPTAT IGATE VCOMP PD_HV RP PTAT_GOOD TAPF INP
 
 * OPA2 BIAS
 XMb IB IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA in, IB 0.8 to 1 V below VDD
@@ -8,13 +8,15 @@ XMtail ntail IB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * The divider tap (IPTAT) drives the mirror side, so a rising tap raises the output gate and pulls VCOMP down.
 * The pair sits in its own n-well tied to the tail. With the well on VDD, each gate's capacitance to the
 * well put a VDD ramp into the tap and the sensor node, and VCOMP moved 22 mV on a 0.3 V/us ramp.
-XMip nd inp ntail ntail sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; 450 um2, 0.21 mV of threshold sigma; at 900 um2 the
+XMip nd INP ntail ntail sg13_hv_pmos w=30u l=15u ng=2 as=10.2p ad=10.2p ps=61.36u pd=61.36u  ; two 15 um units, 450 um2, 0.21 mV of threshold sigma; at 900 um2 the
 * tap's pole took the TPC margin to 41.5 degrees at fast, -40 C, 3.0 V
-XMin ngate vtp ntail ntail sg13_hv_pmos w=30u l=15u as=10.2p ad=10.2p ps=60.68u pd=60.68u  ; matched to XMip
-XMmd nd nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 uA at gm/ID 6 and Vgs under 0.9 V, the pair's drain headroom, 280 um2
-XMmo ngate nd VSS VSS sg13_hv_nmos w=8u l=35u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matched to XMmd
+XMin ngate vtp ntail ntail sg13_hv_pmos w=30u l=15u ng=2 as=10.2p ad=10.2p ps=61.36u pd=61.36u  ; matched to XMip, in common centroid
+XMmd nd nd VSS VSS sg13_hv_nmos w=8u l=35u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; two 4 um units, 1 uA at gm/ID 6 and Vgs under 0.9 V, the pair's drain headroom, 280 um2
+XMmo ngate nd VSS VSS sg13_hv_nmos w=8u l=35u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; matched to XMmd, in common centroid
 
-XRin IPTAT inp VSS rppd w=0.5u l=20u b=0  ; 10 kOhm input filter, also the break point of the loop testbench
+* The filter's far end (TAPF) and OPA2's input (INP) are separate ports, joined at the level above, so
+* that the loops bench can break the TPC loop there with both sides keeping their load.
+XRin IPTAT TAPF VSS rppd w=0.5u l=20u b=0  ; 10 kOhm input filter
 
 * OUTPUT DEVICE AND MILLER COMPENSATION
 * The series resistor is near 1/gm of the output device, so the zero of the Miller capacitor leaves the right half-plane.
@@ -67,8 +69,8 @@ XRb IGATE VSS VSS tpc_long8  ; Rb, 64 units, 662 kOhm: a = 0.16 and 0.38 V of PT
 XMcs ns IGATE VREG VREG sg13_lv_pmos w=8.82u l=32u as=3p ad=3p ps=18.32u pd=18.32u  ; current source near threshold, where its
 * threshold mismatch moves the sensor current most: 282 um2. W is 10% above the 2/8 um W/L of the fitted cut,
 * because the kit's current still falls with L here; vcomp then moves by 1.5 mV at most over corners and temperature.
-XMmsd ns ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 1:1 mirror in strong inversion
-XMmso vtp ns VSS VSS sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; matched to XMmsd
+XMmsd ns ns VSS VSS sg13_lv_nmos w=3u l=12u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u  ; 1:1 mirror in strong inversion, two 1.5 um units
+XMmso vtp ns VSS VSS sg13_lv_nmos w=3u l=12u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u  ; matched to XMmsd, in common centroid
 
 * THRESHOLD SENSOR
 XMsen vtp vtp VREG VREG sg13_lv_pmos w=80u l=4u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; weak inversion, 0.7 uA at 27 C, in 10 um fingers

@@ -8,8 +8,11 @@ compensation revision (a weak-inversion temperature term and a ring start switch
 which added T1 to T5, and F1 came from reading the first cut's waveforms. The change of the sensor
 source to a PTAT gate drive, made after the ring was measured, had its own review (C rows). The complete
 build was reviewed again, with its netlists, benches, drawn core and first run (D rows), and so was the
-plan of its revision (E rows). D9 (the drawn compensation core and the mended ring core) belongs to later
-work and is not built yet. We keep each finding with its fix and the test or run that covers it.
+plan of its revision (E rows). D9 was mended when the compensation core was drawn. That drawing changed
+the plan (the VCTRL copies moved into the core's row, the tails became units in one row, and tpc gained a
+port on each side of its filter's far end), and the change was reviewed by one reviewer who got only the
+specification and the plan with the change (G rows). We keep each finding with its fix and the test or run
+that covers it.
 
 Most findings share one cause. The frequency moves by S = 2/ov - 1/dV per volt of error in vcomp, so
 every millivolt at vcomp is booked through S.
@@ -349,6 +352,22 @@ every millivolt at vcomp is booked through S.
        27 C, and prints which blocks come from their extraction.
      - ``.ci/run``, which runs ``make macro`` beside ``make check`` on its clean clone and fails
        when the main job fails.
+   * - D9
+     - The drawn core's replica half-cells sat at the row's ends, centred on the row rather than
+       on the ring, each tail was one 32/8 um device 36 um from the next, VSS reached the tails
+       on a 0.94 um rail fed from one end, every PMOS load sat 1.0 um from the n-well's edge and
+       no substrate ring closed the core.
+     - medium
+     - The replica cells sit beside stages 1 and 3, symmetric about stage 2, with the replica
+       half-cells next to the ring and the VCTRL copies (moved from replica_amp, one in each
+       replica cell) outside them. The ten tails are 20 units of 16/8 um in one row, mirrored
+       about its centre with a dummy at each end. VSS is a 2 um tie rail joined to both sides
+       of a closed substrate ring, every PMOS sits 3 um or more from its well's edge in all four
+       drawn blocks, and POR_N runs the full length of o3p and o3n between them.
+     - ``signoff run signoff/osc_core.toml`` (DRC, LVS, extraction, row ``ring_freq`` and the
+       planted track-pitch fault), ``make layout-rules`` (LU.b, the PMOS distance from the
+       well's edge and the wide-metal spacing on every drawn block, with tests in
+       ``tests/test_layout_rules.py``) and the layout plot ``doc/osc_core_layout.png``.
    * - E1
      - In 10 um fingers the sensor sits near 0.26 V, so dV would fall to 0.35 V and D would have
        to be negative.
@@ -381,8 +400,11 @@ every millivolt at vcomp is booked through S.
      - high
      - Every ratio resistor is a string of straight 1 um rppd strips (40 um units of 10.35
        kOhm, and 320 um strips for Rg and Rb), and Rp is 4 units in tpc, with a port RP in ptat.
-     - The netlists, the ptat row of E2 and the compensation table. The drawing of tpc and ptat
-       with their well islands and LVS is a later piece of work and was not run here.
+     - The LVS of the drawn tpc and ptat (``signoff run signoff/tpc.toml`` and
+       ``signoff/ptat.toml``, each with its row on the block alone), the ptat row of E2 and the
+       compensation table on the four extractions. ptat's 3 and 30 units and their dummies each
+       sit in an identical well island with 3 um of enclosure, tied to the group's source, and
+       Rp's four strips are spread among the divider's in one row of 40 um strips.
    * - E5
      - Settled power-down windows in all 21 clock runs, a supply bench that wakes at slow and
        fast and three drawn blocks' checks would take CI from 22 to 28 minutes to 32 to 36, and
@@ -396,3 +418,51 @@ every millivolt at vcomp is booked through S.
      - The run-time table in the README from the CI run of 8068efd (24.4 minutes on 8 cores,
        runs adding up to 161 minutes). The drawn compensation core's checks come with its
        drawing and are not in this budget yet.
+   * - G1
+     - The change adds twelve tail units, four extracted netlists in every locked row and four
+       drawn blocks' own checks, which could take CI past its 30 minutes.
+     - medium
+     - The runs are measured, not estimated: the README's run-time table is written from the
+       logs of the CI run that it names.
+     - The README's run-time table and the CI time that it states (CI_TIME_G1).
+   * - G2
+     - The specification takes the frequency sigma under mismatch from the schematic, and the
+       locked row simulates the drawn blocks' extraction.
+     - medium
+     - Both are run: ``signoff/schematic.toml`` lists no layout and holds the project's row
+       ``freq_sigma_schematic`` (30 samples at tt, at most 1.5%), beside the locked
+       ``freq_sigma`` on the extraction. The extraction keeps every drawn unit as its own
+       device (tpc's pair is two 15/15 um devices), so the drawn finger width is what is
+       simulated there.
+     - ``signoff run signoff/schematic.toml`` (SIGMA_G2).
+   * - G3
+     - The ten tails' 100 uA flows in along the tail rail from both ends, an even profile that
+       a mirrored row does not cancel, and the capacitance-only extraction cannot show it.
+     - medium
+     - The rail is a 2 um tie under Metal1 and now also a Metal2 strap over its whole length
+       with a Via1 every 5 um, fed from both sides of the ring. Metal1 alone, about 20 Ohm end
+       to end, gives about 0.25 mV at the centre. The ring's tails sit innermost and the
+       replica tails next to them, so their mean positions differ by about 16 uV of that
+       profile, 0.02% of tail current at gm/ID 13. No R and C extraction was run.
+     - This estimate, and the layout script's strap (``layout/osc_core.py``).
+   * - G4
+     - Stages 2 and 3 drive outputs 144 um long and stage 1 about 108 um, so the wiring could
+       pull the frequency at tt out of its window, and wire does not track the oxide.
+     - low
+     - The ring's nodes carry 27 to 34 fF of extracted wiring, and the cap_cmim plates were
+       trimmed for it when the core was first drawn. The macro's rows run on the extraction,
+       so the frequency at tt and the untrimmed error include the wiring. The compensation
+       table was run again on the four extractions.
+     - Rows ``freq_typ``, ``freq_max`` and ``freq_min`` in the CI run that the README names, and
+       ``doc/compensation.md`` (``make compensation`` on the four extractions).
+   * - G5
+     - TAPF and INP must be joined in every netlist, and the joined net, OPA2's input behind
+       10 kOhm, must not pick up a clock edge at the level above.
+     - low
+     - Every instance of tpc joins the two ports (the top level, the block benches and the
+       model decks), and tpc's own row joins them in its bench. The INP track runs on to the
+       filter's riser, so the two pins stand one track apart at the same place and the top
+       level joins them with a stub of about 2 um, which has a 2 fF estimate in the top
+       level's wire loads.
+     - ``signoff run signoff/tpc.toml`` (its pins), the loops bench's ``tpc_margin`` on the
+       extraction, and every macro row, which runs through the joined net.

@@ -115,32 +115,71 @@ def need(values, names, where):
 
 
 # RESISTOR COPIES
-def resistor_copies(netlist_text, cell, names):
+RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
+
+
+def subcircuits(netlist_text):
+    """Each subcircuit's ports and device lines, by name in lower case."""
+    found = {}
+    for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)$(.*?)^\.ends", netlist_text):
+        lines = [line.strip() for line in body.splitlines() if line.strip() and line.strip()[0] not in "*;"]
+        found[name.lower()] = (ports.split(), [line.split(";")[0].split() for line in lines])
+    return found
+
+
+def resistor_copies(netlist_text, cell, strings):
     """Deck lines that put 1 V across a copy of each named resistor string of a cell, and the prints of their values.
 
-    A name such as XRl takes every instance XRl, XRl1, XRl2 ... of the cell, with their nodes renamed, so
-    that a string of unit strips and of the cell's own string subcircuits is copied as drawn. The string's
-    ends are the cell's ports that it touches; VSS is ground.
+    strings maps a name to the string's two ends among the cell's ports, such as {"rl": ("IPTAT", "VCOMP")}.
+    A string is every resistor of the cell joined through nodes that are not ports, whose ends are those two
+    ports. A resistor is a three-terminal instance of the kit's resistors or of a subcircuit made of them
+    alone, so that a string of unit strips is copied as drawn, from a schematic or an extraction alike.
+    VSS is ground.
     """
-    inside = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)$(.*?)^\.ends", netlist_text)
-    if not inside:
+    circuits = subcircuits(netlist_text)
+    if cell.lower() not in circuits:
         raise ModelError(f"the netlist has no subcircuit {cell}")
-    ports = set(inside.group(1).split())
+
+    models = set(RESISTOR_MODELS)
+    for _ in range(len(circuits)):
+        models |= {name for name, (_, devices) in circuits.items()
+                   if devices and all(len(d) >= 5 and d[0][0] in "xX" and d[4].lower() in models for d in devices)}
+
+    ports, devices = circuits[cell.lower()]
+    resistors = [d for d in devices if len(d) >= 5 and d[0][0] in "xX" and d[4].lower() in models]
+
+    # Resistors that share a node other than a port belong to one string
+    group = list(range(len(resistors)))
+
+    def root(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    first = {}
+    for index, device in enumerate(resistors):
+        for node in device[1:3]:
+            if node not in ports:
+                group[root(index)] = root(first.setdefault(node, index))
+
     lines, prints = [], []
-    for name in names:
-        found = re.findall(rf"(?im)^({name}\d*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+.*?)\s*(?:;.*)?$", inside.group(2))
-        if not found:
-            raise ModelError(f"subcircuit {cell} has no resistor {name}")
+    for name, ends in strings.items():
+        members = {}
+        for index, device in enumerate(resistors):
+            members.setdefault(root(index), []).append(device)
+        chosen = [chain for chain in members.values()
+                  if {node for device in chain for node in device[1:3] if node in ports} == set(ends)]
+        if len(chosen) != 1:
+            raise ModelError(f"subcircuit {cell} has {len(chosen) or 'no'} resistor strings from {ends[0]} to {ends[1]}")
         tag = f"r_{cell}_{name}".lower()
         nodes = lambda node: "0" if node == "VSS" else f"{tag}_{node}".lower()
-        ends = sorted({node for item in found for node in item[1:3] if node in ports and node != "VSS"})
-        if not 1 <= len(ends) <= 2 or len(ends) == 1 and not any("VSS" in item[1:3] for item in found):
-            raise ModelError(f"resistor {name} of {cell} has no two ends among the ports")
-        for instance, a, b, bulk, rest in found:
-            lines.append(f"X{tag}_{instance} {nodes(a)} {nodes(b)} {nodes(bulk)} {rest}")
-        lines.append(f"V{tag} {nodes(ends[0])} 0 1")
-        if len(ends) == 2:
-            lines.append(f"V{tag}_end {nodes(ends[1])} 0 0")
+        for device in chosen[0]:
+            lines.append(f"X{tag}_{device[0]} {nodes(device[1])} {nodes(device[2])} {nodes(device[3])} {' '.join(device[4:])}")
+        live = [end for end in ends if end != "VSS"]
+        lines.append(f"V{tag} {nodes(live[0])} 0 1")
+        if len(live) == 2:
+            lines.append(f"V{tag}_end {nodes(live[1])} 0 0")
         prints += [f"let {tag} = -1 / i(v{tag})", f'echo "{tag} = $&{tag}"']
     return "\n".join(lines), "\n".join(prints)
 

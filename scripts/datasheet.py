@@ -572,7 +572,7 @@ def faults_section(reports):
     return lines
 
 
-def curves(run, name, spec):
+def curves(run, name, spec, drawn):
     tt = spec.corner(run.typical())
     stretch = {"min": spec.row("freq_min")["min"], "max": spec.row("freq_max")["max"]}
     window = spec.limit(stretch, unit=spec.row("freq_max").get("unit", ""))
@@ -585,10 +585,17 @@ def curves(run, name, spec):
         "![Frequency against temperature](model_sweep.png)", "",
         f"Wake-up from PD falling and PD rising in a high phase, the whole macro at {spec.point(tt, tt['vdd'], tt['temp'])}",
         f"from the clock bench of {name} (`scripts/plot_clock.py`).", "",
-        "![Wake-up at typical](clock_tt.png)", "",
-        "The drawn ring core osc_core, 268.5 by 72.2 um (`make layout-plot`).", "",
-        "![osc_core layout](osc_core_layout.png)",
-    ]
+        "![Wake-up at typical](clock_tt.png)",
+    ] + layouts(drawn)
+
+
+def layouts(drawn):
+    lines = []
+    for report in drawn:
+        area = report.figure(f"{report.name}.area_um2")
+        lines += ["", f"{report.name} as drawn, {area:.0f} um2 (`make layout-plot`).", "",
+                  f"![{report.name} layout]({report.name}_layout.png)"]
+    return lines
 
 
 def datasheet(run, drawn, name, spec):
@@ -603,7 +610,7 @@ def datasheet(run, drawn, name, spec):
     ]
     lines += overview(spec) + ["## Sign-off table", "", run.table.read_text().strip()] + verdict(run) + corner_table(run, spec)
     lines += frequency_error(run, spec) + power_down(run, spec) + supply(run, spec) + model(run, spec) + bandgap(run, spec)
-    lines += drawn_section(drawn) + faults_section([run, *drawn]) + curves(run, name, spec)
+    lines += drawn_section(drawn) + faults_section([run, *drawn]) + curves(run, name, spec, drawn)
     return lines
 
 

@@ -40,7 +40,7 @@ Vreg vreg 0 1.2
 Irep ib 0 2u
 Vcomp vcomp_source 0 {{vcomp_set}}
 Rcomp vcomp_source vcomp 10k
-Xrep vdd 0 vreg ib vcomp vrep vcs vctrl replica_amp
+Xrep vdd 0 vreg ib vcomp vrep vcs replica_amp
 Xosc vreg 0 vcs vctrl vrep outp outn osc_core
 XMlp 0 outp 0 0 sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMln 0 outn 0 0 sg13_lv_nmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -8,7 +8,7 @@ import klayout.db as db
 
 # LAYERS
 # Numbers from the kit's KLayout layer table, rules from the SG13G2 layout rules, sections 5.16,
-# 5.17, 5.25 and 7.2.
+# 5.17, 5.25 and 7.2, and the project's own distance of every PMOS from its n-well's edge.
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -28,6 +28,7 @@ METALS = {
 }
 
 LU_B_DISTANCE = 20.0
+WELL_EDGE_DISTANCE = 3.0     # the kit models no well proximity, so every PMOS keeps clear of it
 CIRCLE_POINTS = 512
 
 # Spacing is searched out to ten times each rule, and a line with no neighbour that near
@@ -115,6 +116,33 @@ def check_lu_b(layout, cell):
     return violators.count()
 
 
+# PMOS TO N-WELL EDGE
+def check_well_edge(layout, cell):
+    activ = region(layout, cell, ACTIV, required=True)
+    psd = region(layout, cell, PSD, required=True)
+    nwell = region(layout, cell, NWELL, required=True)
+    pmos = activ & psd & nwell
+    if pmos.is_empty():
+        raise CheckError("no P+ active inside NWell")
+
+    low, high = 0, math.ceil(max(cell.bbox().width(), cell.bbox().height()))
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (pmos - nwell.sized(-middle)).is_empty():
+            low = middle
+        else:
+            high = middle
+    print(f"well_edge_min_um = {um(low, layout)}")
+
+    outside = pmos - nwell.sized(-round(WELL_EDGE_DISTANCE / layout.dbu))
+    violators = pmos.interacting(outside)
+    for area in violators.each():
+        print(f"Well edge violation: P+ area {place(area.bbox(), layout)} within {WELL_EDGE_DISTANCE} um "
+              f"of its NWell's edge")
+    print(f"well_edge_violations = {violators.count()}")
+    return violators.count()
+
+
 # WIDE-METAL SPACING
 def check_metal(layout, cell, name):
     layer, prefix, rules = METALS[name]
@@ -150,13 +178,14 @@ def main():
     try:
         layout, cell = load(arguments.gds, arguments.top)
         lu_b = check_lu_b(layout, cell)
+        well = check_well_edge(layout, cell)
         metal = sum(check_metal(layout, cell, name) for name in arguments.metals)
     except CheckError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
 
     print(f"metal_spacing_violations = {metal}")
-    return 1 if lu_b or metal else 0
+    return 1 if lu_b or well or metal else 0
 
 
 if __name__ == "__main__":

@@ -15,8 +15,8 @@ from lubtick.model import (PD_FALL, PD_RISE, STAGES, TAILS, ModelError, anchored
 DC_TEMPS = (-40.0, 27.0, 125.0)
 VREG_STEP = 0.01
 VCOMP_STEP = 0.015
-TPC_RESISTORS = ["XRl", "XRu", "XRg"]
-PTAT_RESISTORS = ["XRp"]
+TPC_RESISTORS = {"rl": ("IPTAT", "VCOMP"), "ru": ("VREG", "IPTAT"), "rg": ("IPTAT", "VSS")}
+PTAT_RESISTORS = {"rp": ("VREG", "RP")}
 
 
 def fit_sequence(values):
@@ -61,8 +61,8 @@ def main():
     for temp in temps:
         values = run_deck(f"tpc_dc_{temp:g}", deck_text("tpc_dc.sp", header, netlist, temp, tokens), folder, temp)
         sen, off, iptat, sen_high = need(values, ["sensor_v", "offset_v", "iptat_a", "sensor_high_v"], f"tpc deck at {temp:g} C")
-        rl, ru, rg = need(values, [f"r_tpc_{name.lower()}" for name in TPC_RESISTORS], f"tpc deck at {temp:g} C")
-        rp = sum(need(values, [f"r_tpc_{name.lower()}" for name in PTAT_RESISTORS], f"tpc deck at {temp:g} C"))
+        rl, ru, rg = need(values, [f"r_tpc_{name}" for name in TPC_RESISTORS], f"tpc deck at {temp:g} C")
+        rp, = need(values, [f"r_tpc_{name}" for name in PTAT_RESISTORS], f"tpc deck at {temp:g} C")
         sensor.append((temp, sen))
         offset.append((temp, off))
         gain.append((temp, iptat * rp / thermal_voltage(temp)))

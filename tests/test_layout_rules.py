@@ -18,12 +18,12 @@ PREFIXES = {"Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Metal4": "m4", "Met
 # TEST LAYOUTS
 def base_shapes():
     """A clean core: one substrate tie, an N+ area whose far edge is 19 um from it, and an NWell
-    holding a P+ area (no tie) and an N+ area (a well tie, not checked), with one narrow line on
-    every metal."""
+    holding a P+ area (no tie) exactly 3 um inside its edge and an N+ area (a well tie, not checked),
+    with one narrow line on every metal."""
     shapes = {
-        ACTIV: [(18, 0, 20, 1), (27, 0, 28, 1), (38, 0, 39, 1)],
-        PSD: [(27, 0, 28, 1)],
-        NWELL: [(26.5, -1, 40, 3)],
+        ACTIV: [(18, 0, 20, 1), (30, 0, 31, 1), (38, 0, 39, 1)],
+        PSD: [(30, 0, 31, 1)],
+        NWELL: [(27, -3, 43, 4)],
     }
     for index, layer in enumerate(METALS.values()):
         width = 2.0 if layer == METALS["TopMetal2"] else 0.2
@@ -106,6 +106,31 @@ def test_tie_inside_nwell_does_not_count(tmp_path):
     assert float(figures["lu_b_max_distance_um"]) == pytest.approx(60.0, abs=0.002)
 
 
+# PMOS TO N-WELL EDGE
+def test_clean_well_edge(tmp_path):
+    done, figures = check(tmp_path)
+    assert float(figures["well_edge_min_um"]) == pytest.approx(3.0, abs=0.002)
+    assert figures["well_edge_violations"] == "0"
+
+
+@pytest.mark.parametrize("box, distance", [((30, 0, 31, 1.1), 2.9), ((27.5, 0, 28, 1), 0.5)])
+def test_pmos_near_well_edge(tmp_path, box, distance):
+    done, figures = check(tmp_path, {ACTIV: [box], PSD: [box]})
+    assert done.returncode == 1
+    assert float(figures["well_edge_min_um"]) == pytest.approx(distance, abs=0.002)
+    assert figures["well_edge_violations"] == "1"
+    assert figures["lu_b_violations"] == "0"
+    assert "Well edge violation: P+ area" in done.stdout
+
+
+def test_no_pmos_fails(tmp_path):
+    shapes = base_shapes()
+    del shapes[PSD]
+    done, _ = run(write_layout(tmp_path / "case.gds", shapes))
+    assert done.returncode == 2
+    assert "no P+ active inside NWell" in done.stderr
+
+
 # WIDE-METAL SPACING
 # layer, rule, line width, run, space, neighbour run, smallest space printed, violations
 SPACING_CASES = [
@@ -165,7 +190,7 @@ def test_metals_left_out_are_not_required(tmp_path):
 
 def test_no_nplus_fails(tmp_path):
     shapes = base_shapes()
-    shapes[ACTIV] = [(27, 0, 28, 1)]
+    shapes[ACTIV] = [(30, 0, 31, 1)]
     done, _ = run(write_layout(tmp_path / "case.gds", shapes))
     assert done.returncode == 2
     assert "no N+ active" in done.stderr

@@ -54,18 +54,42 @@ def test_swing_follows_the_tpc_equation():
     assert hotter == pytest.approx(1.767 * -1e-2 + 5.0 * 1.4 * 10 * model.BOLTZMANN / model.CHARGE, rel=1e-9)
 
 
+STRINGS = {"rl": ("IPTAT", "VCOMP"), "ru": ("VREG", "IPTAT"), "rg": ("IPTAT", "VSS")}
+
+
 def test_resistor_copies_take_the_geometry_from_the_netlist():
     netlist = (".subckt tpc VREG IPTAT VCOMP VSS\nXRl1 IPTAT l1 VSS rppd w=1u l=40u b=0  ; Rl\nXRl2 l1 VCOMP VSS tpc_unit4\n"
-               "XRu VREG IPTAT VSS rppd w=1u l=99.72u b=24\nXRg1 IPTAT g1 VSS tpc_unit4\nXRg2 g1 VSS VSS tpc_unit4\n.ends tpc\n"
+               "XRu VREG IPTAT VSS rppd w=1u l=99.72u b=24\nXRg1 IPTAT g1 VSS tpc_unit4\nXRg2 g1 VSS VSS tpc_unit4\n"
+               "XRd VSS VSS VSS rppd w=1u l=40u b=0\nXMout VCOMP g1 VSS VSS sg13_hv_nmos w=4u l=1u\n.ends tpc\n"
+               ".subckt tpc_unit4 A B VSS\nXR1 A n1 VSS rppd w=1u l=40u b=0\nXR2 n1 B VSS rppd w=1u l=40u b=0\n.ends tpc_unit4\n"
                ".subckt other A\nXRl A 0 0 rppd w=9u l=9u b=0\n.ends other\n")
-    lines, prints = model.resistor_copies(netlist, "tpc", ["XRl", "XRu", "XRg"])
-    assert "Xr_tpc_xrl_XRl1 r_tpc_xrl_iptat r_tpc_xrl_l1 0 rppd w=1u l=40u b=0" in lines
-    assert "Xr_tpc_xrl_XRl2 r_tpc_xrl_l1 r_tpc_xrl_vcomp 0 tpc_unit4" in lines
+    lines, prints = model.resistor_copies(netlist, "tpc", STRINGS)
+    assert "Xr_tpc_rl_XRl1 r_tpc_rl_iptat r_tpc_rl_l1 0 rppd w=1u l=40u b=0" in lines
+    assert "Xr_tpc_rl_XRl2 r_tpc_rl_l1 r_tpc_rl_vcomp 0 tpc_unit4" in lines
     assert "rppd w=1u l=99.72u b=24" in lines and "w=9u" not in lines
-    assert "Vr_tpc_xrg r_tpc_xrg_iptat 0 1" in lines and "Vr_tpc_xrg_end" not in lines
-    assert "r_tpc_xru" in prints
-    with pytest.raises(model.ModelError):
-        model.resistor_copies(netlist, "tpc", ["XRa"])
+    assert "Vr_tpc_rg r_tpc_rg_iptat 0 1" in lines and "Vr_tpc_rg_end" not in lines
+    assert "Vr_tpc_rl_end r_tpc_rl_vcomp 0 0" in lines
+    assert "XRd" not in lines and "XMout" not in lines
+    assert "r_tpc_ru" in prints
+
+
+def test_resistor_copies_find_strings_of_an_extraction():
+    # The extractor renames every device and inner node
+    netlist = (".subckt tpc VREG IPTAT VCOMP VSS\nX0 net_4 VCOMP VSS rppd l=40u w=1u\nX1 VREG IPTAT VSS rppd l=40u w=1u\n"
+               "X2 IPTAT net_4 VSS rppd l=40u w=1u\nX3 IPTAT net_9 VSS rppd l=0.32m w=1u\nX4 net_9 VSS VSS rppd l=0.32m w=1u\n"
+               "X5 VSS VSS VSS rppd l=40u w=1u\n.ends\n")
+    lines, _ = model.resistor_copies(netlist, "tpc", STRINGS)
+    assert "Xr_tpc_rl_X0 r_tpc_rl_net_4 r_tpc_rl_vcomp 0 rppd l=40u w=1u" in lines
+    assert "Xr_tpc_rl_X2 r_tpc_rl_iptat r_tpc_rl_net_4 0 rppd l=40u w=1u" in lines
+    assert "Xr_tpc_rg_X4" in lines and "X5" not in lines
+
+
+def test_resistor_copies_fail_without_the_string():
+    netlist = ".subckt tpc VREG IPTAT VCOMP VSS\nX1 VREG IPTAT VSS rppd l=40u w=1u\n.ends\n"
+    with pytest.raises(model.ModelError, match="no resistor strings from IPTAT to VCOMP"):
+        model.resistor_copies(netlist, "tpc", STRINGS)
+    with pytest.raises(model.ModelError, match="no subcircuit ptat"):
+        model.resistor_copies(netlist, "ptat", STRINGS)
 
 
 def test_parameter_file_round_trip(tmp_path):

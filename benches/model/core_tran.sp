@@ -14,9 +14,9 @@ Rpor por_src por_n 1k
 
 * CORE
 Xptat vdd 0 vreg pd_hv iptat igate ptat_good rp ptat
-Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc_inp tpc_inp tpc
 Cvcomp vcomp 0 40f
-Xrep vdd 0 vreg ib_rep vcomp vrep vcs vctrl replica_amp
+Xrep vdd 0 vreg ib_rep vcomp vrep vcs replica_amp
 Xosc vreg 0 vcs vctrl vrep outp outn por_n osc_core
 
 * D2S INPUT LOAD

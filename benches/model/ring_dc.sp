@@ -14,7 +14,7 @@ Vpor por_src 0 0
 Rpor por_src por_n 1k
 
 * CORE
-Xrep vdd 0 vreg ib_rep vcomp vrep vcs vctrl replica_amp
+Xrep vdd 0 vreg ib_rep vcomp vrep vcs replica_amp
 Xosc vreg 0 vcs vctrl vrep outp outn por_n osc_core
 
 * D2S INPUT LOAD

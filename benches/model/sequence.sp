@@ -15,7 +15,7 @@ xbias vdd 0 pd_hv ib_reg ib_tpc ib_rep ib_d2s ib_pd bgood bias
 xreg vdd 0 vbg ib_reg pd_hv bgood vreg vreg regulator
 xpd vdd 0 vreg pd clk_en ib_pd pd_hv pd_lv por_n por_hv ptat_good pd_ctrl
 xptat vdd 0 vreg pd_hv iptat igate ptat_good rp ptat
-xtpc vdd 0 vreg ib_tpc iptat igate vcomp pd_hv rp ptat_good tpc
+xtpc vdd 0 vreg ib_tpc iptat igate vcomp pd_hv rp ptat_good tpc_inp tpc_inp tpc
 
 * LOADS
 * 0.2 mA of ring and d2s current at 1.2 V, and the bias diodes of replica_amp and d2s

@@ -10,7 +10,7 @@ Rpd pd_hv 0 10k
 * Vptat carries i_ptat from ptat into the divider tap.
 Xptat vdd 0 vreg pd_hv iptat_out igate ptat_good rp ptat
 Vptat iptat_out iptat 0
-Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc
+Xtpc vdd 0 vreg ib_tpc iptat igate vcomp 0 rp ptat_good tpc_inp tpc_inp tpc
 
 * RESISTOR COPIES
 @RESISTORS@

@@ -11,9 +11,10 @@ co-simulated in ngspice. The compensation adds a process-independent temperature
 threshold sensor: a weak-inversion Delta-VGS current (ptat) is injected into the TPC divider tap and sets
 the gate of the sensor's current source, so that the sensor's process gain grows with temperature as the
 ring needs. Every sg13_lv device is drawn in fingers of 10 um or less, the widths that the kit's model covers,
-and every ratio resistor is a string of straight rppd unit strips of one width. The ring core (osc_core) is
-drawn, and the macro's rows simulate its extraction (capacitance only); every other block is still simulated
-from its schematic with estimated wire loads.
+and every ratio resistor is a string of straight rppd unit strips of one width. The ring core (osc_core) and
+the compensation core (ptat, tpc and replica_amp) are drawn, and the macro's rows simulate their extraction
+(capacitance only). The bias, regulator, pd_ctrl, d2s and out_drv are still simulated from their schematics
+with estimated wire loads.
 
 ## Block diagram
 
@@ -29,9 +30,9 @@ from its schematic with estimated wire loads.
        │ tpc: source gate at a VREG + Rth IGATE ─ sensor in 10 um fingers   │
        │      OPA2 ─ Ru, Rl, Rg divider, IPTAT at the tap, Rp ─ NMOS        │
        │      ──> VCOMP, with Cf across Rl                                 │
-       │ replica_amp: OPA1 sets VCS so that VREP = VCOMP, VCTRL copy        │
+       │ replica_amp: OPA1 sets VCS so that VREP = VCOMP                    │
        │ osc_core: 3 delay cells, start switch, 2 dummies, buffer,          │
-       │           replicas ──> OUTP/OUTN                                   │
+       │           replicas, VCTRL copies ──> OUTP/OUTN                     │
        │ d2s: crossed comparators, mirrored output ──> CLK_OSC             │
        │ wake logic (SystemVerilog): 64-cycle count, gate latches          │
        │ out_drv: CLK_OSC delayed 2 ns AND CLK_EN ──> CLK, READY ──────────┼──> CLK, READY
@@ -161,39 +162,47 @@ transistors at -40, 27, 60 and 125 C at tt, slow and fast, and its power cycling
 
 ## Layout
 
-osc_core is drawn by `layout/osc_core.py` (`make layout`). Every device is one of the kit's PCells, made by
-KLayout in its own run and placed by gdstk, and the script wires this one core in plain coordinates. The core
-is one row, 268.5 by 72.2 um. From left to right it holds a replica half-cell, the dummy on stage 1, stages 1
-to 3, the buffer, the dummy on stage 2 and the second replica half-cell, at a 36 um pitch. Each delay cell is a
-mirrored pair about its tail, and every cell has the same orientation. From the bottom up, the row holds:
-- the six equal cap_cmim plates, under the stage outputs that they load;
-- a substrate-tie rail, the NMOS tier (each 32/8 um tail between its inputs and gate loads) and a second tie
-  rail, so that no N+ area lies more than 17 um from a tie;
-- a channel of 14 Metal3 tracks at a 1.4 um pitch, reached by Metal2 risers from the NMOS devices and Metal4
-  risers from the PMOS devices, with a quiet net between ring nodes;
-- the PMOS loads and the start switches in one n-well, under its VREG tie rail.
+Four blocks are drawn, each by a short script of its own in `layout/` (`make layout`). Every device is one of
+the kit's PCells, made by KLayout one at a time under a lock (`layout/draw.py`, which also places the PCells
+with gdstk and draws vias and labels), and each script wires its block in plain coordinates. Every block is
+closed by a substrate ring, every PMOS sits at least 3 um inside its n-well, because the kit models no well
+proximity, and every port is labelled on metal in the top cell.
 
-Every port is labelled in the top cell (VSS and VREG on their rails, the rest on their tracks).
-`signoff/osc_core.toml` runs the kit's KLayout DRC, LVS through Magic and netgen, the capacitance extraction
-and the ring bench on the extracted netlist. The ring bench feeds VCS and VCTRL from sources through 10 kOhm
-at the replica loop's operating point at tt.
+| Block | Matching as drawn | Row on the block alone |
+|---|---|---|
+| osc_core | One row of cells at a 36 um pitch: the dummy on stage 1, a replica cell, stages 1 to 3, a second replica cell, the buffer and the dummy on stage 2. The replica cells sit symmetrically about stage 2, each with its replica half-cell next to the ring and a VCTRL copy outside it. Every tail is two 16/8 um units, and the 20 units stand in one row under one thick-oxide region, mirrored about the row's centre with a dummy at each end, so every tail's centroid is the row's centre. VSS reaches the tails on a 2 um tie rail joined to both sides of the ring | `ring_freq`: the ring with VCS forced at the tt replica point |
+| ptat | The 3 A and 30 B units of 40/1.5 um (10 um fingers) in a 7 by 9 array on one 16 by 18 um pitch: the A units in the middle of the inner 5 by 7 block, a ring of dummy units round it, and every unit and dummy in its own identical n-well island with 3 um of enclosure, tied to its group's source (A to VREG, B to RP). The NMOS mirror is eleven 4/60 um units in one row (dummy, g, n1, g, n2, n3, n2, n1, g, g, dummy), every group centred on n3. The output mirror pair is mirrored about its centre between two dummies | `iptat`: i_ptat into 0.7 V through tpc's Rp, after a VREG ramp |
+| tpc | The sensor's eight 10 um fingers beside its current source in one VREG well, above their NMOS mirror in common centroid. OPA2's pair (two 15/15 um units each) in common centroid in its own n-well on ntail, and its mirror (two 4/35 um units each) in common centroid. The 62 straight 40 um rppd strips of Ru, Rl, Ra, Rp and Rg's last unit in one row, each resistor's strips spread evenly along it (Rp's four among the others), with a dummy strip at each end; the 32 strips of 320 um of Rg and Rb in a second array, Rb's one in every four, with dummy strips at both ends. The filter's far end (TAPF) and OPA2's input (INP) are separate ports, joined at the level above, so that the loops bench breaks the TPC loop there | `vcomp_tt`: vcomp with ptat's tt currents forced |
+| replica_amp | OPA1's pair (two 15/10 um units each) and its mirror (two 6.8/30 um units each) in common centroid, each row between two dummies, the pair in its own n-well on ntail and the bias in a well on VDD | `opa1_vcs`: VCS at VCOMP = 0.433 V, the loop closed through a replica half-cell |
 
-The items of that configuration's sign-off run (DRC, LVS, the extracted wiring, the ring frequency and the
-planted fault on the track pitch) are in the drawn blocks and the planted faults of `doc/datasheet.md`. The
-layout rules that the kit's deck leaves out are measured by `make layout-rules`:
+Each block's configuration (`signoff/osc_core.toml`, `signoff/ptat.toml`, `signoff/tpc.toml`,
+`signoff/replica_amp.toml`) runs the kit's KLayout DRC, LVS through Magic and netgen, the capacitance extraction
+and its row on the extracted netlist. `signoff/lubtick.toml` gives each of the four its layout, so every locked
+row simulates the four extractions. Their items (DRC, LVS, the extracted wiring, the rows and the planted fault
+on the core's track pitch) are in the drawn blocks and the planted faults of `doc/datasheet.md`. The layout
+rules that the kit's deck leaves out are measured on every drawn block by `make layout-rules`:
 
-| Check (`make layout-rules` in the CI run of 8068efd) | Result |
-|---|---|
-| LU.b, largest distance of N+ from a substrate tie | 17.2 um, no violation |
-| Wide-metal spacing | no wide line, no violation |
+<!-- layout rules: figures of the run named below -->
+| Check (`make layout-rules` on the layouts of the CI run of RUN) | osc_core | ptat | tpc | replica_amp |
+|---|---|---|---|---|
+| LU.b, largest distance of N+ from a substrate tie | 17.0 um | 11.3 um | 5.5 um | 8.4 um |
+| Nearest PMOS to its n-well's edge | 3.0 um | 3.0 um | 3.0 um | 3.1 um |
+| Wide-metal spacing | no violation | no violation | no violation | no violation |
 
-The first drawn core ran 5.4% below its schematic on the ring bench, from 26 to 31 fF of wiring on each ring
-node. The cap_cmim plates were then trimmed from 5.4 to 3.4 um, so that the wiring takes the capacitance that
-they gave up. The ring bench on the extraction now meets its row ring_freq, and the macro gave 8.002 MHz at tt,
-3.3 V, 27 C on the extracted core (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3`).
-The cmim share of each output is now about 4%, inside the plan's 25%.
+The drawn ring's nodes carry 27 to 34 fF of extracted wiring. The first drawn core ran 5.4% below its
+schematic on the ring bench, and its cap_cmim plates were trimmed from 5.4 to 3.4 um, so that the wiring
+takes the capacitance that they gave up (see `doc/failures.md`). With all four blocks drawn, the macro runs at
+7.944 MHz at tt, 3.3 V, 27 C (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3`
+on the working tree before commit COMMIT), against 7.926 MHz with only the old core drawn, and vcomp of tpc
+alone moved by less than 0.1 mV between schematic and extraction (row `vcomp_tt`).
 
 ![osc_core as drawn](doc/osc_core_layout.png)
+
+![ptat as drawn](doc/ptat_layout.png)
+
+![tpc as drawn](doc/tpc_layout.png)
+
+![replica_amp as drawn](doc/replica_amp_layout.png)
 
 ## Wake logic flow
 
@@ -229,8 +238,8 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 | Command | What it does |
 |---|---|
-| `make macro` | Sets everything up, draws the ring core and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on the extracted core, printing every clock figure and which blocks come from their extraction and which from their schematics (4.7 minutes with the set-up on a clean clone of 25fe9eb with an empty HOME, and 5.2 minutes for its clock run beside the check in the CI run of 8068efd). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
-| `make datasheet` | Writes `doc/datasheet.md`, the results table and the run times in this file and `doc/clock_tt.png` from one whole sign-off run (`RUN`, default `build/signoff/lubtick`, named by `NAME`) and the drawn core's run beside it (`DRAWN`, default `build/signoff/osc_core`). It fails, and writes nothing, when a report item, figure, log or raw file is missing |
+| `make macro` | Sets everything up, draws the four drawn blocks and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on their extractions, printing every clock figure and which blocks come from their extraction and which from their schematics (4.7 minutes with the set-up on a clean clone of 25fe9eb with an empty HOME, and 5.2 minutes for its clock run beside the check in the CI run of 8068efd). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
+| `make datasheet` | Writes `doc/datasheet.md`, the results table and the run times in this file and `doc/clock_tt.png` from one whole sign-off run (`RUN`, default `build/signoff/lubtick`, named by `NAME`) and the drawn blocks' runs beside it (`DRAWN_RUNS`, by default the folders of osc_core, ptat, tpc and replica_amp beside `RUN`). It fails, and writes nothing, when a report item, figure, log or raw file is missing |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
@@ -238,12 +247,12 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there ptat_us misses its bar (16.19 to 16.72 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending`, and i_ptat's ratio to 1/Rp between the rppd corners reads 0.58% at fast, 125 C, against the 0.3% that the project's row holds at slow |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
-| `make layout` | Makes each device PCell with KLayout and draws osc_core into `build/gds/osc_core.gds` (about 30 s) |
-| `make layout-plot` | Renders the drawn core into `doc/osc_core_layout.png` |
+| `make layout` | Makes each device PCell with KLayout and draws osc_core, ptat, tpc and replica_amp into `build/gds/` (about 2 minutes on a clean clone, almost all of it in the KLayout runs, which go one at a time) |
+| `make layout-plot` | Renders each drawn block into `doc/BLOCK_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. In the file there (extracted osc_core, 702 s on six cores) every width passes at both corners, with READY 21.74 us at worst, after 100 ns at slow |
 | `make logic` | Runs the wake logic's self-checking testbench and its reset test in Icarus, as the logic bench does |
 | `make logic-fits` | Runs the model bench at tt, slow and fast at their own supply and temperature (about 6 CPU minutes) and writes each fit to `benches/model/fits/`, the model parameters that the logic bench uses; the files there are committed, so run it after a change to a circuit |
-| `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on `build/gds/osc_core.gds` with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
+| `make layout-rules` | Measures LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie), the distance of every P+ area in an n-well from the well's edge (at least 3 um) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on each drawn block with `scripts/layout_rules.py`, which exits non-zero on a violation or on a missing file, cell or layer. `make check` runs it |
 
 The set-up (`make setup`) installs the Debian packages it needs, makes a Python environment in
 `build/venv` from `requirements.txt`, builds the co-simulated wake logic with Verilator (`make cosim`) and
@@ -262,7 +271,8 @@ takes about 10 minutes and is built only on request.
 | startup | Bias start-up, VREG peak and device stress on VDD ramps of 1 and 100 us, and a restart |
 | core | ptat, tpc, the replica loop and the ring from a 1.2 V rail: the closed-loop frequency and vcomp, then the vcomp that gives 8.000 MHz, searched in at most five steps, and the slope S there |
 | replica | The slope of frequency against VCOMP |
-| ring | osc_core alone, with VCS and VCTRL from sources at the tt operating point: the frequency over 16 periods, on the extracted netlist in `signoff/osc_core.toml` |
+| ring | osc_core alone, with VCS from a source at the tt operating point and VCTRL from the core's own copies: the frequency over 16 periods, on the extracted netlist in `signoff/osc_core.toml` |
+| ptat_cell, vcomp, opa1 | ptat, tpc and replica_amp alone, on their extracted netlists in their own configurations: i_ptat after a VREG ramp, vcomp with ptat's tt currents forced, and VCS with VCOMP forced and the loop closed through a replica half-cell |
 | ptat | i_ptat with the real bias, regulator and pd_ctrl, VDD moved from 3.0 to 3.6 V in one run |
 | gate | The gate latch and READY flop built from the kit's cells, driving out_drv on a VREG behind 50 Ohm. VREG ramps from 0 with the latch preset towards 1, then pd_lv is stepped by 0.1 ns across 51 clk_osc edges. It gives the runt count, the narrowest CLK pulse, CLK pulses during the ramp and the least time from clk_en settling to clk_dly rising |
 | model | The model's fit and its frequency against the closed-loop core (see Real-number model) |
@@ -317,9 +327,9 @@ and supply runs end the specification check.
 | `rtl/` | The wake logic, its co-simulation wrapper and the real-number model of the macro |
 | `benches/` | Plain ngspice decks, the SystemVerilog testbenches of the wake logic with their run script, and in `benches/model/` the model bench's block decks and the model's Icarus testbench |
 | `flow/` | The wake logic's flow settings, constraints and timing report |
-| `layout/` | The osc_core layout script and its KLayout PCell helper |
+| `layout/` | One layout script a drawn block, the shared placing helpers and the KLayout PCell runner |
 | `lubtick/` | The measurement and the model's fits (product code), and the kit runner for sizing tables |
 | `scripts/` | Sizing tables, delay table, plots, set-up |
-| `signoff/` | The sign-off configurations (the macro, and osc_core's DRC, LVS and extraction), the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the macro, and each drawn block's DRC, LVS, extraction and row), the locked limits and the pending list |
 | `tests/` | pytest cases, with inputs in `tests/cases/` |
 | `doc/` | Datasheet, design review, design failures |

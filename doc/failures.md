@@ -109,6 +109,8 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - The supply bench's first run counted 63 clk_osc cycles to READY and reported a violation (supply bench at tt). The run starts from the operating point with clk_osc high, and the co-simulated logic, whose inputs start low, counts that first point as an edge. The measurement now counts it too, and a test holds it.
 - `.ci/run` on a clean clone of 28990ba failed in the main job: `signoff sim` at tt judges every row of the clock bench at that point, pd_current among them, and the clock run at tt no longer printed pd_ua, because the settled power-down windows are taken only at 125 C and 3.6 V. The main job now sets pd_settle=1, so its run takes both windows and prints pd_ua (6.6 nA at tt) and the transient after PD rises.
 - The runs of the specification check added up to about 255 minutes before the supply bench, the power-down windows and the main job were added (CI run of 0534263). ngspice spends 84% of a clock run in device evaluation (207 of 247 s at tt alone, netlist of 1172871) at 3.1 Newton iterations a time point, and the 1 ns step limit keeps about 1000 points a microsecond while the ring is off. On that run, against a finer run (trtol 1, 0.5 ns limit, 7.9229 MHz): gear at trtol 3, as the benches were, gave 7.9209 MHz in 151k iterations; gear at trtol 7, 7.9158 MHz in 127k; trapezoidal integration at trtol 7, 7.9224 MHz in 106k; gear with reltol 3e-4 at trtol 7, 7.9140 MHz in 103k; a 2 ns limit moved the frequency by +0.16% and a 10 ns limit by +0.08 to +0.18%; reltol 1e-3 left READY low; KLU saved 4%. The clock, spread, supply and pulses benches now integrate by trapezoid at trtol 7, and the header keeps gear for the other benches. On the current netlist that moved the clock bench by +0.02% at tt in 30% less time, left the counts and violations of the pulses bench at slow, case 3 as they were with READY 0.4% later, and moved the supply bench's deviation from 0.614 to 0.606% at tt. The runs of the specification check now add up to 161 minutes and `.ci/run` took 24.4 minutes (CI run of 8068efd).
+- With ptat, tpc and replica_amp drawn, the loops bench gave no figure at any point (`signoff sim signoff/lubtick.toml loops --corner tt`): ngspice stopped on a .nodeset syntax error. The extraction renames every device and the nets that it cannot tell apart, so the first pass's seeds on the nodes inside ptat's and tpc's resistor strings and on the mirror-image replica cells' tails read nothing, and tpc's filter resistor, which the bench opened with `alter` by its schematic name, was no longer there. tpc now has a port on each side of its filter's far end (TAPF, the filter, and INP, OPA2's input), joined at the level above, and the bench breaks the TPC loop between them. Only nets that keep their names in both netlists are seeded. The TPC margin read 58.3 degrees at worst over tt, slow_lowrc and fast afterwards.
+- The model bench then stopped at every corner with "subcircuit tpc has no resistor XRl" (`make logic-fits`), because it copied the resistor strings by their instance names. It now finds each string by its two end ports (Rl from IPTAT to VCOMP, Ru, Rg and Rp likewise) in the schematic or the extraction alike, and tests hold both.
 
 ## Wake logic flow
 
@@ -119,12 +121,19 @@ The figures in this group come from `scripts/flow.py` (the flow bench) at the ki
 
 ## Layout
 
-The figures in this group come from `signoff run signoff/osc_core.toml` (DRC, LVS, extraction and the ring bench at tt) on the drawn osc_core.
+The figures in this group come from `signoff run signoff/BLOCK.toml` (DRC, LVS, extraction and the block's own bench at tt) on the drawn block named.
 
 - The first ring bench set VCS at 0.6 V, which was a guess. The tails carried about 1 uA, the ring never swung, and the run gave no figure. VCS and VCTRL now sit at the replica loop's operating point at tt (replica_amp with the osc_core schematic, vcomp at 0.433 V), which is 0.800 and 0.433 V, and the schematic runs at 8.06 MHz there.
 - The kit's DRC deck reported Pin.e and Pin.f_M3. The VSS and VREG pin rectangles started at the row edge, 0.13 um outside the Metal1 of the tie rails, and the POR_N pin ran past the end of its short track. Every pin is now drawn inside its metal.
 - The first drawn core ran at 7.41 MHz on the ring bench, against 8.06 MHz from the schematic (-8.0%). Each ring node carried 30 to 39 fF of extracted wiring, and 6 to 9 fF of that was coupling to its complement on the next Metal3 track 0.5 um away, which the stage sees twice. The tracks now run 0.2 um wide at a 1.4 um pitch, with a quiet net (VCS, VREG, VREP, VCTRL, POR_N) between ring nodes wherever one is left. That gives 26 to 31 fF a node and 7.62 MHz (-5.4%). Most of the rest is the fringe of the 70 to 110 um long tracks that close the ring and reach the dummy on stage 2. The shift is still open, because the macro's schematic runs at 7.96 MHz at tt and would fall to about 7.5 MHz with this core, below the specification's 7.68 MHz. Taking 28 fF off each node, for example with cap_cmim plates of about 3.3 um instead of 5.4 um (estimated from the kit's 1.5 fF/um2, not simulated), would bring it back. The remaining 5.4% was recovered by trimming the cap_cmim plates from 5.4 to 3.4 um (44 to 18 fF): the ring bench on the extraction gave 8.159 MHz at 3.2 um and 8.120 MHz at 3.4 um, and the whole macro 8.002 MHz at tt on the extracted core (clock bench).
 - The first tests of the layout rule script placed every N+ area straight beside its tie, so a copy of the script that grew the ties with KLayout's default sizing instead of a circle passed them all. A case at 45 degrees, 15 um by 15 um from the tie's corner (21.213 um), now holds the distance to Euclidean.
+- The mended osc_core (tails as 16/8 um units in one row) failed TGO.e 21 times: the units sat 10 um apart, which left 0.78 um between their thick-oxide regions, and the deck wants regions closer than 0.86 um merged. One thick-oxide region now covers the tail row.
+- The same run failed Cnt.b and M1.b at the four corners of the new substrate ring. A 1 um wide ptap1 PCell as long as the ring's side puts its first contacts 0.09 um from its ends, 0.17 um from the contacts of the ring's top and bottom pieces, and its Metal1 left a 0.07 um notch there. The sides now stop 0.5 um short of the ends, and plain diffusion, pSD and Metal1 close each corner. replica_amp's ring was drawn the same way from the start.
+- The planted track-pitch fault stopped in the layout script instead of DRC, which signoff counts as no catch: the tail row's placement search, which then shared the track pitch with the main channel, found no place clear of the input risers at 0.4 um. The tail channel has a pitch constant of its own, and the fault, a slip in the main channel's pitch, reaches DRC.
+- tpc's first LVS reported a source that reached the rest of its net only through the substrate: the NMOS tie rail and the rail under the capacitors met the ring only through the substrate, and the NMOS rail, drawn before the row's length was known, stopped short of the last switch's source. Each inner rail now joins the ring in Metal1 and is drawn after its row.
+- tpc failed Gat.b at the sensor: 1 um poly necks under its 4 um fingers left 0.12 um notches between the finger ends and the gate bar. Every finger now runs at full length down to the bar.
+- tpc failed M1.b at the inner corners of its ring, where the ptap1 pieces abut with their Metal1 inset, and M3.b in its channel, where two via pads 0.56 um apart on a 0.2 um track made a notch under 0.21 um. One Metal1 band now covers the whole ring, and tpc's tracks are as wide as the pads (0.4 um).
+- replica_amp's first run failed NW.e1: its n-wells ended 0.6 um beyond the VDD and ntail tie rails, which sit in thick oxide and need 0.62 um. Each well now ends 0.8 um beyond its rail.
 
 ## Model
 
