@@ -91,8 +91,8 @@ fingers, new divider and ptat pair).
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
 Frequency against temperature at tt, ss and ff from the real-number model's sweep in 1 K steps, each corner at
-its own fit (`make model-sweep` at commit 0d1af83; the check points against the transistors are in
-`doc/model_sweep.md`, within 0.53%, the largest at slow, 60 C, where no block was fitted):
+its own fit (`make model-sweep` at commit a33609b; the check points against the transistors are in
+`doc/model_sweep.md`, within 0.51%, the largest at slow, 60 C, where no block was fitted):
 
 ![Frequency against temperature from the model](doc/model_sweep.png)
 
@@ -156,7 +156,7 @@ clock bench's figure. The project's row `model_freq_typ` holds the model's own f
 the transistors' typical (row `freq_typ`), so that a circuit change that moves the frequency shows in the model
 through its fits. Its planted fault draws ptat's output mirror 12 um wide for 10 um, and on that copy the model
 still agreed with the transistors within 0.08% at tt (the faults check of the CI run of 0534263). The model's
-temperature sweep (`doc/model_sweep.md`) stays within 0.53% of the
+temperature sweep (`doc/model_sweep.md`) stays within 0.51% of the
 transistors at -40, 27, 60 and 125 C at tt, slow and fast, and its power cycling is in
 `doc/model_power_cycling.md`.
 
