@@ -416,15 +416,20 @@ every millivolt at vcomp is booked through S.
        frequency by 0.01% against a finer run (``doc/failures.md``). ``make datasheet`` writes the
        CPU table from each run's logs.
      - The run-time table in the README from the CI run of 8068efd (24.4 minutes on 8 cores,
-       runs adding up to 161 minutes). The drawn compensation core's checks come with its
-       drawing and are not in this budget yet.
+       runs adding up to 161 minutes). With the compensation core drawn, CI takes 53.1 minutes
+       (G1).
    * - G1
      - The change adds twelve tail units, four extracted netlists in every locked row and four
        drawn blocks' own checks, which could take CI past its 30 minutes.
      - medium
-     - The runs are measured, not estimated: the README's run-time table is written from the
-       logs of the CI run that it names.
-     - The README's run-time table and the CI time that it states (CI_TIME_G1).
+     - Not mended. The runs were measured: the CI run of cc5f671 took 53.1 minutes, with runs
+       adding up to 339 CPU minutes (161 before). ptat's extraction is most of it, because every
+       10 um finger of its 63 units and dummies is a device of its own (256 PMOS, 120 of them
+       shorted dummies). One clock run at tt took 349 s with all four blocks drawn and 216 s
+       with ptat from its schematic. Fewer dummy fingers, or dummies that the extraction leaves
+       out, are the ways left, and both change the drawn matching, so they belong to the next
+       piece of work.
+     - The README's run-time table and CI time from the CI run of cc5f671.
    * - G2
      - The specification takes the frequency sigma under mismatch from the schematic, and the
        locked row simulates the drawn blocks' extraction.
@@ -434,7 +439,8 @@ every millivolt at vcomp is booked through S.
        ``freq_sigma`` on the extraction. The extraction keeps every drawn unit as its own
        device (tpc's pair is two 15/15 um devices), so the drawn finger width is what is
        simulated there.
-     - ``signoff run signoff/schematic.toml`` (SIGMA_G2).
+     - ``signoff run signoff/schematic.toml``: 0.85% in the CI run of cc5f671, against 0.99% on
+       the extractions in the locked row of the same run.
    * - G3
      - The ten tails' 100 uA flows in along the tail rail from both ends, an even profile that
        a mirrored row does not cancel, and the capacitance-only extraction cannot show it.

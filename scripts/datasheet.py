@@ -566,6 +566,9 @@ def faults_section(reports):
              "Each is a patch in `tests/faults/` that the sign-off applies to a copy of the project.", "",
              "| Run | Fault | Status | What the sign-off saw |", "|---|---|---|---|"]
     for report in reports:
+        # A drawn block with no planted fault of its own says so in the report, with the check n/a
+        if report.report["checks"].get("faults", {}).get("status") == "n/a":
+            continue
         for item in report.items("faults"):
             status = "caught" if item["status"] == "pass" else item["status"]
             lines.append(f"| {report.name} | {item['name']} | {status} | {item['text']} |")

@@ -44,12 +44,12 @@ The pins and the operating conditions are given in `doc/datasheet.md`.
 ## Results
 
 The results table, the datasheet and the wake-up plot are written by `make datasheet` from one whole sign-off
-run, for example `make datasheet RUN=build/signoff/lubtick NAME="the CI run of abc1234"`, with the drawn core's
-run beside it (`build/signoff/osc_core`). The limits are read from the configuration.
+run, for example `make datasheet RUN=build/signoff/lubtick NAME="the CI run of abc1234"`, with the drawn blocks'
+runs beside it (`build/signoff/osc_core`, `ptat`, `tpc` and `replica_amp`). The limits are read from the configuration.
 
 <!-- results: written by make datasheet (scripts/datasheet.py) -->
-Figures of the CI run of 8068efd, which ended in SIGNOFF OPEN.
-The drawn cells (osc_core) are simulated from their extraction, and every other block from its
+Figures of the CI run of cc5f671, which ended in SIGNOFF OPEN.
+The drawn cells (osc_core, replica_amp, ptat and tpc) are simulated from their extraction, and every other block from its
 schematic with estimated wire loads. Typical is tt, 3.3 V, 27 C, and the worst is taken
 over the corners tt, slow, fast, slow_lowrc and sf_lowrc
 at 3.0 and 3.6 V, -40 and 125 C.
@@ -57,24 +57,24 @@ The whole sign-off table, the pins and the figures at each corner are in `doc/da
 
 | Figure | Limit | Typical | Worst | Met |
 |---|---|---|---|---|
-| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | 7.926 MHz | - | met |
-| Untrimmed error over corners | at most 7% | - | 3.85% | met |
-| Error at the worst interior point of the compensation table, sf_lowrc, -20 C (project goal) | at most 7% | - | 3.12% | met |
-| Frequency sigma/mean under mismatch (30 samples at tt) | at most 1.5% | 1.12% | - | met |
-| Duty cycle | 45 to 55% | 50.42% | 50.3 to 50.93% | met |
-| PD falling to READY | at most 25 us | 18.07 us | 21.56 us (slow temp=-40 vdd=3.6) | met |
-| Period error after READY | at most 2% | 0.2528% | 0.5916% (tt temp=125 vdd=3.0) | met |
+| Frequency at tt, 3.3 V, 27 C | 7.68 to 8.32 MHz | 7.943 MHz | - | met |
+| Untrimmed error over corners | at most 7% | - | 3.63% | met |
+| Error at the worst interior point of the compensation table, sf_lowrc, -20 C (project goal) | at most 7% | - | 3.21% | met |
+| Frequency sigma/mean under mismatch (30 samples at tt) | at most 1.5% | 0.99% | - | met |
+| Duty cycle | 45 to 55% | 50.42% | 50.3 to 50.94% | met |
+| PD falling to READY | at most 25 us | 17.97 us | 21.51 us (slow temp=-40 vdd=3.6) | met |
+| Period error after READY | at most 2% | 0.2468% | 0.5983% (slow temp=125 vdd=3.0) | met |
 | CLK and READY invariant breaches | 0 | 0 | 0 (tt temp=-40 vdd=3.0) | met |
 | Regulator phase margin | at least 45 deg | - | 73.66 deg (slow temp=-40 vdd=3.0) | met |
-| TPC loop phase margin | at least 45 deg | - | 59.72 deg (slow_lowrc temp=-40 vdd=3.6) | met |
-| Replica loop phase margin | at least 45 deg | - | 69.65 deg (sf_lowrc temp=-40 vdd=3.6) | met |
-| Frequency change per change of VBG at tt, 3.3 V, 27 C (project row) | at most 0.5 %/% | - | 0.004014 %/% (tt) | met |
-| i_ptat against 1/Rp between the rppd corners at ss (project row) | at most 0.3% | - | 0.2485% (slow rp_check=1 temp=-40) | met |
-| Period deviation while VDD steps and ripples (project row) | at most 2% | - | 0.6145% (slow) | met |
+| TPC loop phase margin | at least 45 deg | - | 58.31 deg (slow_lowrc temp=-40 vdd=3.6) | met |
+| Replica loop phase margin | at least 45 deg | - | 68.58 deg (fast temp=-40 vdd=3.6) | met |
+| Frequency change per change of VBG at tt, 3.3 V, 27 C (project row) | at most 0.5 %/% | - | 0.00713 %/% (tt) | met |
+| i_ptat against 1/Rp between the rppd corners at ss (project row) | at most 0.3% | - | 0.2486% (slow rp_check=1 temp=-40) | met |
+| Period deviation while VDD steps and ripples (project row) | at most 2% | - | 0.8576% (slow) | met |
 | CLK and READY invariant breaches while VDD steps and ripples (project row) | 0 | - | 0 (tt) | met |
-| Active VDD current at tt, 3.3 V, 27 C | at most 0.45 mA | 0.191 mA | - | met |
-| Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | 0.02 uA | met |
-| Real-number model against transistors, frequency | at most 1% | 0.0693% | 0.0874% (sf_lowrc) | met |
+| Active VDD current at tt, 3.3 V, 27 C | at most 0.45 mA | 0.200 mA | - | met |
+| Power-down VDD current at ff, 3.6 V, 125 C | at most 2 uA | - | 0.0197 uA | met |
+| Real-number model against transistors, frequency | at most 1% | 0.0776% | 0.0986% (sf_lowrc) | met |
 | Wake logic: bench failures around the model, unknowns after reset | 0, 0 | - | 0, 0 | met, met |
 | Wake logic flow: routing violations, setup and hold slack at slow and fast (5% derate) | 0, at least 0 ns | - | 0, setup 1.827 and 1.816 ns, hold 0.375 and 0.129 ns | met |
 <!-- end of results -->
@@ -86,7 +86,9 @@ error and what the sign-off saw of each planted fault (see Planted faults below)
 estimated from 30 samples, so it carries a sampling error of about 13% of itself. A device added to the netlist
 draws a new set of samples, and the figure moved from 1.48% to 1.34% when the vtp reset device was added, and to
 1.10% with the trimmed cmim plates and the extracted core, before the compensation was refitted (sensor in
-fingers, new divider and ptat pair).
+fingers, new divider and ptat pair). The specification takes this figure from the schematic, and
+`signoff/schematic.toml` runs the same 30 samples with every block from its schematic: 0.85% in the CI run of
+cc5f671, against 0.99% on the four extractions in the same run.
 
 ![Wake-up and PD rising in a high phase at typical](doc/clock_tt.png)
 
@@ -182,8 +184,7 @@ row simulates the four extractions. Their items (DRC, LVS, the extracted wiring,
 on the core's track pitch) are in the drawn blocks and the planted faults of `doc/datasheet.md`. The layout
 rules that the kit's deck leaves out are measured on every drawn block by `make layout-rules`:
 
-<!-- layout rules: figures of the run named below -->
-| Check (`make layout-rules` on the layouts of the CI run of RUN) | osc_core | ptat | tpc | replica_amp |
+| Check (`make layout-rules` in the CI run of cc5f671) | osc_core | ptat | tpc | replica_amp |
 |---|---|---|---|---|
 | LU.b, largest distance of N+ from a substrate tie | 17.0 um | 11.3 um | 5.5 um | 8.4 um |
 | Nearest PMOS to its n-well's edge | 3.0 um | 3.0 um | 3.0 um | 3.1 um |
@@ -192,9 +193,12 @@ rules that the kit's deck leaves out are measured on every drawn block by `make 
 The drawn ring's nodes carry 27 to 34 fF of extracted wiring. The first drawn core ran 5.4% below its
 schematic on the ring bench, and its cap_cmim plates were trimmed from 5.4 to 3.4 um, so that the wiring
 takes the capacitance that they gave up (see `doc/failures.md`). With all four blocks drawn, the macro runs at
-7.944 MHz at tt, 3.3 V, 27 C (`signoff sim signoff/lubtick.toml clock --corner tt --at temp=27 --at vdd=3.3`
-on the working tree before commit COMMIT), against 7.926 MHz with only the old core drawn, and vcomp of tpc
-alone moved by less than 0.1 mV between schematic and extraction (row `vcomp_tt`).
+7.943 MHz at tt, 3.3 V, 27 C (row `freq_typ` in the CI run of cc5f671), against 7.926 MHz in the CI run of
+8068efd with only the first core drawn. The drawn ptat, tpc and replica_amp do not move it: one clock run at
+tt, 3.3 V, 27 C each gave 7.9427 to 7.9430 MHz with osc_core alone drawn, with all four, and with ptat or tpc
+left out (`signoff sim` on copies of the configuration, at commit cc5f671). vcomp of tpc alone moves by less
+than 0.1 mV between schematic and extraction (row `vcomp_tt`), so the compensation was not fitted again; the
+compensation table was run again on the four extractions (`doc/compensation.md`).
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
@@ -238,16 +242,16 @@ under `PDK_ROOT`, which this kind of machine provides. Every other package is in
 
 | Command | What it does |
 |---|---|
-| `make macro` | Sets everything up, draws the four drawn blocks and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on their extractions, printing every clock figure and which blocks come from their extraction and which from their schematics (4.7 minutes with the set-up on a clean clone of 25fe9eb with an empty HOME, and 5.2 minutes for its clock run beside the check in the CI run of 8068efd). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
+| `make macro` | Sets everything up, draws the four drawn blocks and runs the main job: one clock run of the whole macro at tt, 3.3 V, 27 C on their extractions, printing every clock figure and which blocks come from their extraction and which from their schematics (11.8 minutes for its clock run beside the check in the CI run of cc5f671). `.ci/run` runs it beside `make check` on its clean clone, and fails if it fails |
 | `make datasheet` | Writes `doc/datasheet.md`, the results table and the run times in this file and `doc/clock_tt.png` from one whole sign-off run (`RUN`, default `build/signoff/lubtick`, named by `NAME`) and the drawn blocks' runs beside it (`DRAWN_RUNS`, by default the folders of osc_core, ptat, tpc and replica_amp beside `RUN`). It fails, and writes nothing, when a report item, figure, log or raw file is missing |
 | `make check` | Sets everything up and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what `.ci/run` calls) |
-| `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 5` beside other runs here), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (extracted core; its heading gives the signoff command that made it) the largest error over the map is +4.56% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.00%), which the project's row `freq_interior` runs on the clock bench |
+| `make compensation` | Runs the core bench at every MOS corner (tt, ss, ff, sf, fs) with typical, low and high R and C, from -40 to 125 C in steps of about 20 K (150 runs, 36 minutes with `-j 8` here on the four extractions), outside CI, and writes the needed against the delivered vcomp to `doc/compensation.md`. In the file there (the four drawn blocks from their extraction; its heading gives the signoff command that made it) the largest error over the map is +4.33% at fs_lowrc, 125 C, and the worst interior point of a locked corner is sf_lowrc at -20 C (+3.07%), which the project's row `freq_interior` runs on the clock bench |
 | `make mismatch-shares` | Runs the spread bench with mismatch on one group of cells at a time, 8 samples each, outside CI, and writes the shares to `doc/mismatch_shares.md`. Every cell runs from its schematic there, osc_core too, because the other groups are held at their nominal values in the schematics |
 | `make supply-paths` | Runs the supply bench at tt (or `SUPPLY_PATHS_CORNER`) on the whole macro and then with the VDD wave on one block at a time and the rest on a quiet 3.0 V, outside CI, and writes the period deviation and the VCOMP, VCS and VREG excursions of each to `doc/supply_paths_tt.md` |
 | `make crossings` | Runs each block bench at slow, fast at 3.0 V, slow_lowrc and sf_lowrc, outside CI, and writes the figures and failures to `doc/crossings.md`. In the file there ptat_us misses its bar (16.19 to 16.72 us at fast at 3.0 V and at slow_lowrc), as in `signoff/pending`, and i_ptat's ratio to 1/Rp between the rppd corners reads 0.58% at fast, 125 C, against the 0.3% that the project's row holds at slow |
 | `make model-sweep` | Runs the model bench at tt, slow and fast at -40, 27 and 125 C, outside CI, then the model's temperature sweep from -40 to 125 C in 1 K steps at each corner's own fit, into `doc/model_sweep.md` and `doc/model_sweep.csv` |
 | `make model-cycling` | The same model bench runs, then the model through PD pulses of 2 ns to 20 us in a high and a low phase at tt, slow and fast, into `doc/model_power_cycling.md` |
-| `make layout` | Makes each device PCell with KLayout and draws osc_core, ptat, tpc and replica_amp into `build/gds/` (about 2 minutes on a clean clone, almost all of it in the KLayout runs, which go one at a time) |
+| `make layout` | Makes each device PCell with KLayout and draws osc_core, ptat, tpc and replica_amp into `build/gds/`; the KLayout runs, one PCell at a time, take most of its time |
 | `make layout-plot` | Renders each drawn block into `doc/BLOCK_layout.png` |
 | `make pulse-sweep` | Runs the pulses bench with PD pulses of 2 ns to 3 us at slow and fast, outside CI, and writes the results to `doc/pulse_sweep.md`. In the file there (extracted osc_core, 702 s on six cores) every width passes at both corners, with READY 21.74 us at worst, after 100 ns at slow |
 | `make logic` | Runs the wake logic's self-checking testbench and its reset test in Icarus, as the logic bench does |
@@ -284,37 +288,43 @@ Each bench runs alone with `signoff sim signoff/lubtick.toml BENCH`, at the corn
 given with `--corner`.
 
 <!-- run times: written by make datasheet (scripts/datasheet.py) -->
-Run times of the CI run of 8068efd, each from the run's command line to the last of its logs.
+Run times of the CI run of cc5f671, each from the run's command line to the last of its logs.
 
 | Bench | Runs | Shortest (min) | Longest (min) | Total (min) |
 |---|---|---|---|---|
-| startup | 10 | 0.3 | 0.6 | 4.3 |
-| ptat | 12 | 0.2 | 0.3 | 3.1 |
-| bandgap | 1 | 1.1 | 1.1 | 1.1 |
+| startup | 10 | 0.6 | 1.5 | 10.4 |
+| ptat | 12 | 0.5 | 0.9 | 7.4 |
+| bandgap | 1 | 3.2 | 3.2 | 3.2 |
 | replica | 1 | 0.5 | 0.5 | 0.5 |
-| loops | 20 | 0.1 | 0.1 | 1.2 |
+| loops | 20 | 0.1 | 0.2 | 2.9 |
 | logic | 1 | 0.1 | 0.1 | 0.1 |
-| gate | 2 | 1.9 | 2.0 | 3.9 |
-| model | 5 | 1.2 | 1.4 | 6.7 |
-| clock | 23 | 2.7 | 5.0 | 80.3 |
-| pulses | 6 | 3.8 | 5.8 | 27.3 |
-| supply | 3 | 5.0 | 5.4 | 15.6 |
-| spread | 30 | 0.5 | 0.6 | 16.0 |
+| gate | 2 | 1.8 | 1.8 | 3.6 |
+| model | 5 | 2.4 | 3.0 | 13.7 |
+| clock | 23 | 5.0 | 11.7 | 172.1 |
+| pulses | 6 | 8.5 | 12.4 | 58.7 |
+| supply | 3 | 10.7 | 11.1 | 32.8 |
+| spread | 30 | 1.0 | 1.3 | 32.9 |
 | flow | 1 | 1.0 | 1.0 | 1.0 |
-| all benches | 115 | 0.1 | 5.8 | 161.1 |
+| all benches | 115 | 0.1 | 12.4 | 339.4 |
 
 | Check | Status | Wall time (min) |
 |---|---|---|
-| spec | open | 21.6 |
+| spec | open | 46.7 |
 | goals | pass | 0.0 |
-| faults | pass | 1.5 |
+| faults | pass | 3.4 |
 <!-- end of run times -->
 
-CI aims at 30 minutes on 8 cores. The clock, spread, supply and pulses benches integrate by trapezoid at trtol 7
+CI aims at 30 minutes on 8 cores, and it now misses that aim. `.ci/run` on a clean clone of cc5f671 took 53.1
+minutes with the main job beside the check, and the tables above are from that run, against 24.4 minutes for
+8068efd with only the first core drawn. The runs add up to 339 CPU minutes, from 161. Most of the rise is ptat's
+extraction: Magic gives every 10 um finger of its units and dummies a device of its own, 256 PMOS where the
+schematic has 33 devices of four fingers, and 120 of them are the shorted dummies, which carry no current but
+are evaluated at every time point. One clock run at tt took 349 s with all four blocks drawn, 216 s with ptat
+from its schematic, 317 s with tpc from its schematic and 186 s with osc_core alone drawn (four runs side by
+side, commit cc5f671). The clock, spread, supply and pulses benches integrate by trapezoid at trtol 7
 with a 1 ns step limit, which took about 30% off each run (see `doc/failures.md`). The settled power-down windows
 run only at 125 C and 3.6 V, where the power-down row reads them, and in the main job, and the supply bench
-starts from the operating point. `.ci/run` on a clean clone of 8068efd took 24.4 minutes with the main job beside
-the check, and the tables above are from that run. The sign-off hands out the benches in the order in which the
+starts from the operating point. The sign-off hands out the benches in the order in which the
 rows name them, the locked rows first, so the project's long rows (pulses, the compensation table's interior
 point, the supply bench, ring_start and the gate bench) come first among the project's rows, and the pulses
 and supply runs end the specification check.
