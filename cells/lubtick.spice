@@ -29,8 +29,8 @@ xwake CLK_OSC CLK_DLY PD_LV POR_N CLK_EN RDY wake_logic
 
 * WIRE ESTIMATES
 * About 0.2 fF/um on Metal2 to Metal3, for routes across a macro of about 250 um by 200 um. VCS, VCTRL
-* and VREP run along the drawn core's row, whose extraction holds more than their estimates did (297, 78
-* and 23 fF), so they have none here. OUTP, OUTN and POR_N keep theirs for the routes to d2s and pd_ctrl.
+* and VREP run along the drawn core's row, whose extraction holds more than their estimates did (300, 78
+* and 23 fF in the CI run of 83536a3), so they have none here. OUTP, OUTN and POR_N keep theirs for the routes to d2s and pd_ctrl.
 Cwire_ib_reg IB_REG VSS 30f
 Cwire_ib_tpc IB_TPC VSS 40f
 Cwire_ib_rep IB_REP VSS 40f

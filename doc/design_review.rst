@@ -455,7 +455,7 @@ every millivolt at vcomp is booked through S.
      - Stages 2 and 3 drive outputs 144 um long and stage 1 about 108 um, so the wiring could
        pull the frequency at tt out of its window, and wire does not track the oxide.
      - low
-     - The ring's nodes carry 27 to 34 fF of extracted wiring, and the cap_cmim plates were
+     - The ring's nodes carry 27 to 34 fF of extracted wiring (CI run of 83536a3), and the cap_cmim plates were
        trimmed for it when the core was first drawn. The macro's rows run on the extraction,
        so the frequency at tt and the untrimmed error include the wiring. The compensation
        table was run again on the four extractions.

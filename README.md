@@ -190,7 +190,7 @@ rules that the kit's deck leaves out are measured on every drawn block by `make 
 | Nearest PMOS to its n-well's edge | 3.0 um | 3.0 um | 3.0 um | 3.1 um |
 | Wide-metal spacing | no violation | no violation | no violation | no violation |
 
-The drawn ring's nodes carry 27 to 34 fF of extracted wiring. The first drawn core ran 5.4% below its
+The drawn ring's nodes carry 27 to 34 fF of extracted wiring (the CI run of 83536a3). The first drawn core ran 5.4% below its
 schematic on the ring bench, and its cap_cmim plates were trimmed from 5.4 to 3.4 um, so that the wiring
 takes the capacitance that they gave up (see `doc/failures.md`). With all four blocks drawn, the macro runs at
 7.943 MHz at tt, 3.3 V, 27 C (row `freq_typ` in the CI run of cc5f671), against 7.926 MHz in the CI run of

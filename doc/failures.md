@@ -109,8 +109,9 @@ The figures in this group come from the d2s, wake and gate benches at the corner
 - The supply bench's first run counted 63 clk_osc cycles to READY and reported a violation (supply bench at tt). The run starts from the operating point with clk_osc high, and the co-simulated logic, whose inputs start low, counts that first point as an edge. The measurement now counts it too, and a test holds it.
 - `.ci/run` on a clean clone of 28990ba failed in the main job: `signoff sim` at tt judges every row of the clock bench at that point, pd_current among them, and the clock run at tt no longer printed pd_ua, because the settled power-down windows are taken only at 125 C and 3.6 V. The main job now sets pd_settle=1, so its run takes both windows and prints pd_ua (6.6 nA at tt) and the transient after PD rises.
 - The runs of the specification check added up to about 255 minutes before the supply bench, the power-down windows and the main job were added (CI run of 0534263). ngspice spends 84% of a clock run in device evaluation (207 of 247 s at tt alone, netlist of 1172871) at 3.1 Newton iterations a time point, and the 1 ns step limit keeps about 1000 points a microsecond while the ring is off. On that run, against a finer run (trtol 1, 0.5 ns limit, 7.9229 MHz): gear at trtol 3, as the benches were, gave 7.9209 MHz in 151k iterations; gear at trtol 7, 7.9158 MHz in 127k; trapezoidal integration at trtol 7, 7.9224 MHz in 106k; gear with reltol 3e-4 at trtol 7, 7.9140 MHz in 103k; a 2 ns limit moved the frequency by +0.16% and a 10 ns limit by +0.08 to +0.18%; reltol 1e-3 left READY low; KLU saved 4%. The clock, spread, supply and pulses benches now integrate by trapezoid at trtol 7, and the header keeps gear for the other benches. On the current netlist that moved the clock bench by +0.02% at tt in 30% less time, left the counts and violations of the pulses bench at slow, case 3 as they were with READY 0.4% later, and moved the supply bench's deviation from 0.614 to 0.606% at tt. The runs of the specification check now add up to 161 minutes and `.ci/run` took 24.4 minutes (CI run of 8068efd).
-- With ptat, tpc and replica_amp drawn, the loops bench gave no figure at any point (`signoff sim signoff/lubtick.toml loops --corner tt`): ngspice stopped on a .nodeset syntax error. The extraction renames every device and the nets that it cannot tell apart, so the first pass's seeds on the nodes inside ptat's and tpc's resistor strings and on the mirror-image replica cells' tails read nothing, and tpc's filter resistor, which the bench opened with `alter` by its schematic name, was no longer there. tpc now has a port on each side of its filter's far end (TAPF, the filter, and INP, OPA2's input), joined at the level above, and the bench breaks the TPC loop between them. Only nets that keep their names in both netlists are seeded. The TPC margin read 58.3 degrees at worst over tt, slow_lowrc and fast afterwards.
+- With ptat, tpc and replica_amp drawn, the loops bench gave no figure at any point (`signoff sim signoff/lubtick.toml loops --corner tt`): ngspice stopped on a .nodeset syntax error. The extraction renames every device and the nets that it cannot tell apart, so the first pass's seeds on the nodes inside ptat's and tpc's resistor strings and on the mirror-image replica cells' tails read nothing, and tpc's filter resistor, which the bench opened with `alter` by its schematic name, was no longer there. tpc now has a port on each side of its filter's far end (TAPF, the filter, and INP, OPA2's input), joined at the level above, and the bench breaks the TPC loop between them. Only nets that keep their names in both netlists are seeded. The TPC margin read 58.3 degrees at worst over tt, slow_lowrc and fast afterwards (`signoff sim signoff/lubtick.toml loops --corner tt,slow_lowrc,fast`).
 - The model bench then stopped at every corner with "subcircuit tpc has no resistor XRl" (`make logic-fits`), because it copied the resistor strings by their instance names. It now finds each string by its two end ports (Rl from IPTAT to VCOMP, Ru, Rg and Rp likewise) in the schematic or the extraction alike, and tests hold both.
+- `make datasheet` stopped on the first run with all four blocks drawn ("build/signoff/ptat: the report has no items of faults"), because it read the planted-fault items of every drawn block's run, and ptat, tpc and replica_amp have no fault of their own, so their reports give the check as n/a. The datasheet now leaves out a run whose faults check is n/a and still fails on any other run with no fault items.
 - With the compensation core drawn, `.ci/run` on a clean clone of cc5f671 took 53.1 minutes against the 30 that CI aims at (24.4 before), and the runs added up to 339 CPU minutes (161 before). Magic extracts every 10 um finger of ptat's 33 units and 30 dummy units as a device of its own, 256 PMOS where the schematic has 33 four-finger devices, and 120 of them are shorted dummies that are evaluated at every time point. One clock run at tt took 349 s with all four blocks drawn, 216 s with ptat from its schematic, 317 s with tpc from its schematic and 186 s with osc_core alone drawn. Not mended here: fewer dummy fingers, or dummies that the extraction leaves out, change the drawn matching and belong to the next piece of work (review finding G1).
 
 ## Wake logic flow
