@@ -273,6 +273,12 @@ README_ROWS = [
     ("CLK and READY invariant breaches while VDD steps and ripples (project row)", "supply_function", None),
 ]
 FLOW_ROWS = ["flow_violations", "flow_setup_slow", "flow_hold_slow", "flow_setup_fast", "flow_hold_fast"]
+# The clock bench reads the frequency, and the reference of the period error after READY, over
+# measure.SETTLED_PERIODS periods that end about 2 us after READY, while the compensation is still
+# settling. The locked row ready_accuracy says "against the settled frequency", so the records name
+# the window that was read instead.
+READ_AT = "about 2 us after READY"
+RELABELLED = {"ready_accuracy": ("against the settled frequency", f"against the frequency {READ_AT}")}
 README_START = "<!-- results: written by make datasheet (scripts/datasheet.py) -->"
 README_END = "<!-- end of results -->"
 TIMES_START = "<!-- run times: written by make datasheet (scripts/datasheet.py) -->"
@@ -343,6 +349,9 @@ def readme_results(run, name, spec):
                  f"{spec.row_limit('flow_violations')}, {spec.row_limit('flow_setup_slow')} | - | "
                  f"{flow['flow_violations']:g}, setup {flow['flow_setup_slow']:.3f} and {flow['flow_setup_fast']:.3f} ns, "
                  f"hold {flow['flow_hold_slow']:.3f} and {flow['flow_hold_fast']:.3f} ns | {'met' if flow_met else 'not met'} |")
+    lines += ["",
+              f"Frequencies and the period error after READY are read {READ_AT}, before the clock has settled. At the hot",
+              "corners the settled frequency is higher, and the period error against it is larger. The stretch goal of 4% is missed."]
     return lines
 
 
@@ -462,6 +471,17 @@ def overview(spec):
     ]
 
 
+def signoff_table(run, spec):
+    """The sign-off table of the run, with each row of RELABELLED named by what its bench reads."""
+    text = run.table.read_text().strip()
+    for row, (locked, read) in RELABELLED.items():
+        about = spec.row(row).get("about", "")
+        if locked not in about or text.count(f"| {about} |") != 1:
+            raise Missing(f"{run.table}: no single row '{about}' that says '{locked}'")
+        text = text.replace(f"| {about} |", f"| {about.replace(locked, read)} |")
+    return text
+
+
 def verdict(run):
     failed = [f"{check}:{item['name']}: {item['text']}" for check, result in run.report["checks"].items()
               for item in result.get("items", []) if item["status"] != "pass"]
@@ -474,6 +494,7 @@ def verdict(run):
 def corner_table(run, spec):
     places = sorted({where for row, _ in FIGURES for where in run.row(row)}, key=lambda where: (where.split()[0], where))
     lines = ["", "## Figures at each corner and condition", "",
+             f"Frequency and period error after READY are read {READ_AT}.", "",
              "| Corner and condition | " + " | ".join(heading(label, spec.row(row).get("unit", "")) for row, label in FIGURES) + " |",
              "|---|" + "---|" * len(FIGURES)]
     for where in places:
@@ -488,9 +509,13 @@ def frequency_error(run, spec):
     where, worst = measure.worst(frequencies, typical)
     return ["", "## Untrimmed frequency error", "",
             f"Against the typical of {typical:.4g} MHz, the worst frequency is {worst:.4g} MHz at {where}, an error of",
-            f"{100 * (worst / typical - 1):+.2f}%. The goal freq_error_pct, the larger error of freq_max and freq_min, must be",
-            f"{spec.goal_limit('freq_error_pct')} ({run.figure('freq_error_pct'):.2f}%, {run.status('goals', 'freq_error_pct')}). "
-            f"The stretch goal freq_error_stretch_margin_pct, which is printed only, reads {run.figure('freq_error_stretch_margin_pct'):.2f}%."]
+            f"{100 * (worst / typical - 1):+.2f}%. These figures are read over {measure.SETTLED_PERIODS} periods that end {READ_AT}, while the",
+            "compensation is still settling, and at the locked corners, which tie rppd and cmim together. The settled frequency",
+            "at the hot corners is higher, and higher still where high rppd meets low cmim, so the untrimmed error is larger",
+            "than this and the stretch goal of 4% is missed. The goal freq_error_pct, the larger error of freq_max and freq_min,",
+            f"must be {spec.goal_limit('freq_error_pct')} ({run.figure('freq_error_pct'):.2f}%, {run.status('goals', 'freq_error_pct')}). "
+            f"The stretch goal freq_error_stretch_margin_pct, which is printed only, reads "
+            f"{run.figure('freq_error_stretch_margin_pct'):.2f}% on these figures, but is missed once the clock has settled."]
 
 
 def conditions(where):
@@ -611,7 +636,7 @@ def datasheet(run, drawn, name, spec):
         "schematic with estimated wire loads. The rows, limits and status are the sign-off table of that run.",
         "",
     ]
-    lines += overview(spec) + ["## Sign-off table", "", run.table.read_text().strip()] + verdict(run) + corner_table(run, spec)
+    lines += overview(spec) + ["## Sign-off table", "", signoff_table(run, spec)] + verdict(run) + corner_table(run, spec)
     lines += frequency_error(run, spec) + power_down(run, spec) + supply(run, spec) + model(run, spec) + bandgap(run, spec)
     lines += drawn_section(drawn) + faults_section([run, *drawn]) + curves(run, name, spec, drawn)
     return lines

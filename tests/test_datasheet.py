@@ -2,6 +2,7 @@ import json
 import os
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -67,6 +68,22 @@ def test_a_run_without_its_log_fails(tmp_path):
     write_report(tmp_path, [])
     with pytest.raises(datasheet.Missing, match="run time is unknown"):
         datasheet.run_times(datasheet.Report(tmp_path), "the test run", datasheet.Spec(CONFIG))
+
+
+# SIGN-OFF TABLE
+def test_the_period_error_row_names_the_window_that_was_read(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit |\n|---|---|\n| Largest period error after READY, against the settled frequency | at most 2 |\n")
+    text = datasheet.signoff_table(SimpleNamespace(table=table), datasheet.Spec(CONFIG))
+    assert "| Largest period error after READY, against the frequency about 2 us after READY | at most 2 |" in text
+    assert "settled" not in text
+
+
+def test_a_table_without_the_period_error_row_fails(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit |\n|---|---|\n")
+    with pytest.raises(datasheet.Missing, match="no single row"):
+        datasheet.signoff_table(SimpleNamespace(table=table), datasheet.Spec(CONFIG))
 
 
 # MISSING INPUTS

@@ -40,6 +40,14 @@ max = 0
 at = {temp = [-40, 125], vdd = [3.0, 3.6]}
 
 [[spec]]
+name = "ready_accuracy"
+figure = "clock.ready_error_pct"
+max = 2
+unit = "%"
+about = "Largest period error after READY, against the settled frequency"
+at = {temp = [-40, 125], vdd = [3.0, 3.6]}
+
+[[spec]]
 name = "freq_sigma"
 figure = "spread.freq_mhz"
 max = 0.015

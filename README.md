@@ -77,6 +77,9 @@ The whole sign-off table, the pins and the figures at each corner are in `doc/da
 | Real-number model against transistors, frequency | at most 1% | 0.0776% | 0.0986% (sf_lowrc) | met |
 | Wake logic: bench failures around the model, unknowns after reset | 0, 0 | - | 0, 0 | met, met |
 | Wake logic flow: routing violations, setup and hold slack at slow and fast (5% derate) | 0, at least 0 ns | - | 0, setup 1.827 and 1.816 ns, hold 0.375 and 0.129 ns | met |
+
+Frequencies and the period error after READY are read about 2 us after READY, before the clock has settled. At the hot
+corners the settled frequency is higher, and the period error against it is larger. The stretch goal of 4% is missed.
 <!-- end of results -->
 
 A sign-off that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`, and `.ci/run` passes on it.

@@ -33,7 +33,7 @@ PD rising closes the gate in the next CLK low phase, so that the last high phase
 | Frequency sigma/mean under mismatch at tt | at most 0.015 | 0.0099007 |  | tt, sigma/mean of 30 samples | 0.0099007 | 0.0099007 | met on the schematic |
 | Duty cycle | at least 45, at most 55 | 50.938 | % | fast temp=125 vdd=3.0 | 50.3 | 50.938 | met on the schematic |
 | PD falling to READY rising | at most 25 | 21.505 | us | slow temp=-40 vdd=3.6 | 16.393 | 21.505 | met on the schematic |
-| Largest period error after READY, against the settled frequency | at most 2 | 0.59828 | % | slow temp=125 vdd=3.0 | 0.072609 | 0.59828 | met on the schematic |
+| Largest period error after READY, against the frequency about 2 us after READY | at most 2 | 0.59828 | % | slow temp=125 vdd=3.0 | 0.072609 | 0.59828 | met on the schematic |
 | Breaches of the CLK and READY invariants at tt | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Breaches of the CLK and READY invariants | at most 0 | 0 |  | tt temp=-40 vdd=3.0 | 0 | 0 | met on the schematic |
 | Active VDD current at tt, 3.3 V, 27 C | at most 0.45 | 0.1996 | mA | tt | 0.1996 | 0.1996 | met on the schematic |
@@ -77,6 +77,8 @@ The items that did not pass:
 
 ## Figures at each corner and condition
 
+Frequency and period error after READY are read about 2 us after READY.
+
 | Corner and condition | Frequency (MHz) | Duty cycle (%) | PD falling to READY (us) | Period error after READY (%) | Invariant breaches | VREG ripple at the CLK edges (mV) | Regulator phase margin (deg) | TPC phase margin (deg) | Replica phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
 | fast temp=-40 vdd=3.0 | 8.013 | 50.44 | 16.4 | 0.1323 | 0 | 19.24 | 76.86 | 62.46 | 68.59 |
@@ -103,8 +105,11 @@ The items that did not pass:
 ## Untrimmed frequency error
 
 Against the typical of 7.943 MHz, the worst frequency is 8.231 MHz at fast temp=125 vdd=3.6, an error of
-+3.63%. The goal freq_error_pct, the larger error of freq_max and freq_min, must be
-at most 7% (3.63%, met). The stretch goal freq_error_stretch_margin_pct, which is printed only, reads 0.37%.
++3.63%. These figures are read over 16 periods that end about 2 us after READY, while the
+compensation is still settling, and at the locked corners, which tie rppd and cmim together. The settled frequency
+at the hot corners is higher, and higher still where high rppd meets low cmim, so the untrimmed error is larger
+than this and the stretch goal of 4% is missed. The goal freq_error_pct, the larger error of freq_max and freq_min,
+must be at most 7% (3.63%, met). The stretch goal freq_error_stretch_margin_pct, which is printed only, reads 0.37% on these figures, but is missed once the clock has settled.
 
 ## Power-down current
 
